@@ -1,0 +1,78 @@
+SHELL := /bin/bash
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+HOST_PATH := $(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))
+
+# the post scripts of the benches call python3 -m receivercells, so the venv must come first
+export PATH := $(CURDIR)/$(VENV)/bin:$(HOST_PATH)
+export OMP_NUM_THREADS := 1
+
+# primitives first, because every block is built from them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_CONFIGS := $(filter signoff/primitives.toml,$(CONFIGS)) $(filter-out signoff/primitives.toml,$(CONFIGS))
+
+.PHONY: all venv build pytest signoff signoff-configs test pending clean
+
+all: build
+
+# environment
+venv: $(VENV)/.installed
+	@:
+
+# an existing venv is kept, and only one whose python no longer starts is made anew
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -c '' 2>/dev/null || PATH="$(HOST_PATH)" python3 -m venv --clear $(VENV)
+	$(VENV)/bin/pip install -e '.[test]'
+	touch $@
+
+# layouts
+build: venv
+	$(PYTHON) -m receivercells.build
+
+# unit tests
+pytest: venv
+	@echo "$(PYTHON) -m pytest"
+	@status=0; $(PYTHON) -m pytest || status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests" >&2; fi; \
+	exit $$status
+
+# sign-off
+define run_signoff
+	@test -n "$(SIGNOFF_CONFIGS)" || { echo "no signoff configuration in signoff/" >&2; exit 1; }
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+endef
+
+signoff: build
+	$(run_signoff)
+
+signoff-configs:
+	$(run_signoff)
+
+signoff-%: build
+	signoff run signoff/$*.toml
+
+pending:
+	@echo "open items (signoff/pending):"
+	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "signoff/pending is missing"; fi
+
+# every stage is timed, and a failed build stops the rest
+test:
+	@failed=""; \
+	for stage in venv build pytest signoff; do \
+		case $$stage in signoff) target=signoff-configs ;; *) target=$$stage ;; esac; \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$target || failed="$$failed $$stage"; \
+		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+		case "$$stage:$$failed" in venv:?* | build:?*) break ;; esac; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	if [ -n "$$failed" ]; then echo "failed stages:$$failed" >&2; exit 1; fi
+
+clean:
+	rm -rf build
