@@ -1,0 +1,8 @@
+receivercells
+=============
+
+.. toctree::
+   :maxdepth: 1
+
+   primitives
+   design_review
