@@ -80,7 +80,9 @@ Faults
        imbalance of 67 percent against the 5 percent limit.
      - blocks pair_drain_imbalance
      - Each letter is a two-finger unit (source, drain, source).
-     - Covered. The units are drawn by receivercells/primitives/pair.py.
+     - Covered. receivercells/primitives/pair.py draws every letter as a
+       two-finger unit through ``row_nets`` in
+       receivercells/primitives/device.py.
        tests/test_pair.py::test_drain_strips_match counts the drain strips of
        both devices of every pair and sums their perimeter and area from the
        drawn geometry. The pair bench (benches/pair.sp with

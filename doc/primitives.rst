@@ -324,6 +324,29 @@ signoff/primitives.toml, 2026-12-23".
      - ABBA over BAAB
      - 1170.6
 
+Two unit devices at the ends of the size range are signed off with the pairs,
+so that DRC and LVS also cover the base generator without dummies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 10 20
+
+   * - Cell
+     - Device
+     - Finger W x L (um)
+     - Fingers
+     - Area (um2)
+   * - unit_nfet_minimum
+     - nfet_g5v0d10v5
+     - 0.42 x 0.5
+     - 2
+     - 41.332
+   * - unit_pfet_longest
+     - pfet_g5v0d10v5
+     - 0.42 x 20
+     - 4
+     - 498.81
+
 Each cell has a SPICE netlist in cells/ (for example
 cells/pair_centroid_small.spice) that is written by hand, apart from the
 layout, and LVS compares the two. ``python -m receivercells.build`` writes

@@ -74,27 +74,23 @@ class Drawing:
         pin = layers.LABEL_OF[layer]
         self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=pin[0], texttype=pin[1]))
 
-    def cuts_along_x(self, layer, x0, x1, y0, size, pitch, margin):
-        """A row of square cuts between x0 and x1, each at least margin inside."""
-        count = (x1 - x0 - 2 * margin - size) // pitch + 1
-        if count < 1:
-            raise ValueError(f"no room for a {layer} cut in {(x1 - x0) / 1000} um")
-        span = (count - 1) * pitch + size
-        start = x0 + floor_grid((x1 - x0 - span) // 2)
-        for index in range(count):
-            x = start + index * pitch
-            self.rect(layer, x, y0, x + size, y0 + size)
-        return start, start + span
+    def cuts(self, layer, low, high, across, size, pitch, margin, vertical=False):
+        """A line of square cuts between low and high, each at least margin inside.
 
-    def cuts_along_y(self, layer, y0, y1, x0, size, pitch, margin):
-        count = (y1 - y0 - 2 * margin - size) // pitch + 1
+        The line runs along x at y = across, or along y at x = across when
+        vertical.  Returns the span of the cuts.
+        """
+        count = (high - low - 2 * margin - size) // pitch + 1
         if count < 1:
-            raise ValueError(f"no room for a {layer} cut in {(y1 - y0) / 1000} um")
+            raise ValueError(f"no room for a {layer} cut in {(high - low) / 1000} um")
         span = (count - 1) * pitch + size
-        start = y0 + floor_grid((y1 - y0 - span) // 2)
+        start = low + floor_grid((high - low - span) // 2)
         for index in range(count):
-            y = start + index * pitch
-            self.rect(layer, x0, y, x0 + size, y + size)
+            along = start + index * pitch
+            if vertical:
+                self.rect(layer, across, along, across + size, along + size)
+            else:
+                self.rect(layer, along, across, along + size, across + size)
         return start, start + span
 
 
@@ -180,12 +176,13 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0):
     cut_margin = nm(rules.LICON_5C)
     li_extra = nm(rules.LI_5)
     for x in row.strip_x:
-        low, high = drawing.cuts_along_y(layers.LICON, y0, y0 + width, x + (STRIP - CUT) // 2,
-                                         CUT, CUT_PITCH, cut_margin)
+        low, high = drawing.cuts(layers.LICON, y0, y0 + width, x + (STRIP - CUT) // 2,
+                                 CUT, CUT_PITCH, cut_margin, vertical=True)
         centre = x + STRIP // 2
         drawing.rect(layers.LI, centre - CUT // 2, low - li_extra, centre + CUT // 2, high + li_extra)
-        row.mcon_low, row.mcon_high = drawing.cuts_along_y(
-            layers.MCON, low - li_extra, high + li_extra, centre - CUT // 2, CUT, MCON_PITCH, 0)
+        row.mcon_low, row.mcon_high = drawing.cuts(
+            layers.MCON, low - li_extra, high + li_extra, centre - CUT // 2, CUT, MCON_PITCH, 0,
+            vertical=True)
 
     upper = {key: y0 + value for key, value in side_levels(width).items()}
     lower = {key: y0 + width - value for key, value in side_levels(width).items()}
@@ -308,11 +305,11 @@ def draw_tap_strip(drawing, kind, x0, x1, y0):
     implant = layers.PSDM if kind == "nfet" else layers.NSDM
     drawing.rect(implant, x0 - enclosure, y0 - enclosure, x1 + enclosure, top + enclosure)
     cut_y = y0 + (TAP - CUT) // 2
-    low, high = drawing.cuts_along_x(layers.LICON, x0, x1, cut_y, CUT, CUT_PITCH, nm(rules.LICON_7))
+    low, high = drawing.cuts(layers.LICON, x0, x1, cut_y, CUT, CUT_PITCH, nm(rules.LICON_7))
     li_extra = nm(rules.LI_5)
     drawing.rect(layers.LI, low - li_extra, cut_y, high + li_extra, cut_y + CUT)
-    low, high = drawing.cuts_along_x(layers.MCON, low - li_extra, high + li_extra, cut_y,
-                                     CUT, MCON_PITCH, 0)
+    low, high = drawing.cuts(layers.MCON, low - li_extra, high + li_extra, cut_y,
+                             CUT, MCON_PITCH, 0)
     metal = nm(rules.M1_5)
     drawing.rect(layers.MET1, low - metal, cut_y - metal, high + metal, cut_y + CUT + metal)
     return cut_y + CUT // 2
