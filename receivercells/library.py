@@ -3,6 +3,8 @@
 from functools import partial
 
 from .primitives.device import unit_device
+from .primitives.guard_ring import guarded
+from .primitives.mirror import mirror
 from .primitives.pair import pair
 
 # sizes are per finger, in um
@@ -12,11 +14,37 @@ PAIRS = {
     "large": dict(kind="nfet", width=8.0, length=4.0, units=4),
 }
 
+# unit of two fingers, per finger in um, and the output ratio
+MIRRORS = {
+    "small": dict(kind="nfet", width=2.1, length=4.0, ratio=1),
+    "medium": dict(kind="nfet", width=2.1, length=4.0, ratio=6),
+    "large": dict(kind="nfet", width=2.1, length=4.0, ratio=20),
+    "load": dict(kind="pfet", width=2.1, length=4.0, ratio=1),
+}
+
 CELLS = {}
 for style in ("interdigitated", "centroid"):
     for size, values in PAIRS.items():
         name = f"pair_{style}_{size}"
         CELLS[name] = partial(pair, name, style=style, **values)
+
+for size, values in MIRRORS.items():
+    name = f"mirror_{size}"
+    CELLS[name] = partial(mirror, name, **values)
+
+# rings around an interdigitated pair of each size, NMOS in a p-tap ring, PMOS in an n-well ring
+RINGS = {"ptap": "nfet", "nwell": "pfet"}
+
+
+def ringed(name, kind, size):
+    values = dict(PAIRS[size], kind=RINGS[kind])
+    return guarded(name, kind, pair(f"{name}_pair", style="interdigitated", **values))
+
+
+for kind in RINGS:
+    for size in PAIRS:
+        name = f"ring_{kind}_{size}"
+        CELLS[name] = partial(ringed, name, kind, size)
 
 # the unit device at the ends of its size range, for drc and lvs of the base generator
 CELLS["unit_nfet_minimum"] = partial(unit_device, "unit_nfet_minimum", "nfet", 0.42, 0.5, 2)

@@ -143,12 +143,14 @@ def side_levels(width):
     return {"gate": gate, "drain": drain, "source": source, "edge": source + BUS}
 
 
-def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0):
+def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_gate=False):
     """Draw one row of gates with its contacts, straps and buses.
 
     Gates of letter A are contacted above the row and their drains run to the
     upper drain bus; letter B uses the lower side.  Both source buses span the
-    whole row.  Returns the Row, whose top and bottom hold the bus levels.
+    whole row.  With common_gate, every gate is contacted above on one bus
+    that ends at the left pad, and both dummies are contacted below.  Returns
+    the Row, whose top and bottom hold the bus levels.
     """
     check_kind(kind)
     width, length = nm(width_um), nm(length_um)
@@ -194,9 +196,9 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0):
     sides = []
     for index, (x, net) in enumerate(zip(row.gate_x, row.gate_net)):
         if net == "dummy":
-            above = index != 0
+            above = index != 0 and not common_gate
         else:
-            above = net == "A"
+            above = net == "A" or common_gate
         sides.append(above)
         centre = x + length // 2
         cut_x = centre - CUT // 2
@@ -231,17 +233,18 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0):
 
     # gate buses on li1, out to a pad left (A) or right (B) of the row
     pads = {}
-    for letter, above in (("A", True), ("B", False)):
-        centres = [x + length // 2 for x, net in zip(row.gate_x, row.gate_net) if net == letter]
+    buses = (("AB", True),) if common_gate else (("A", True), ("B", False))
+    for letter, above in buses:
+        centres = [x + length // 2 for x, net in zip(row.gate_x, row.gate_net) if net in letter]
         if not centres:
             continue
         cut_y = upper["gate"] if above else lower["gate"] - CUT
-        pad = -GATE_PAD_X if letter == "A" else right + GATE_PAD_X
+        pad = -GATE_PAD_X if above else right + GATE_PAD_X
         x0 = min(centres + [pad]) - CUT // 2 - li_extra
         x1 = max(centres + [pad]) + CUT // 2 + li_extra
         drawing.rect(layers.LI, x0, cut_y, x1, cut_y + CUT)
         drawing.rect(layers.MCON, pad - CUT // 2, cut_y, pad + CUT // 2, cut_y + CUT)
-        pads[letter] = (pad, cut_y + CUT // 2)
+        pads[letter[0]] = (pad, cut_y + CUT // 2)
     row.top["pad"] = pads.get("A")
     row.bottom["pad"] = pads.get("B")
 
@@ -282,13 +285,13 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0):
     return row
 
 
-def draw_link(drawing, x, y0, y1, vias=True):
-    """A vertical met1 link between two met2 bus centres."""
+def draw_link(drawing, x, y0, y1, vias=(True, True)):
+    """A vertical met1 link from y0 to y1, with a via to met2 at the ends named in vias."""
     via_end = VIA // 2 + nm(rules.VIA_5A)
     low, high = sorted((y0, y1))
     drawing.rect(layers.MET1, x - STRAP // 2, low - via_end, x + STRAP // 2, high + via_end)
-    if vias:
-        for y in (y0, y1):
+    for y, via in zip((y0, y1), vias):
+        if via:
             drawing.rect(layers.VIA, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
 

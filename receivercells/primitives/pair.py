@@ -54,7 +54,7 @@ def pair(name, kind, width, length, units, style):
         for side in ("top", "bottom"):
             x, y_upper = getattr(upper, side)["pad"]
             _, y_lower = getattr(lower, side)["pad"]
-            draw_link(drawing, x, y_upper, y_lower, vias=False)
+            draw_link(drawing, x, y_upper, y_lower, vias=(False, False))
     for row in rows:
         for side in ("top", "bottom"):
             draw_pad(drawing, *getattr(row, side)["pad"])

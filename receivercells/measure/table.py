@@ -1,0 +1,51 @@
+import math
+import os
+from pathlib import Path
+
+
+class TableError(Exception):
+    pass
+
+
+def table_path(argv, file_name):
+    if len(argv) > 1:
+        return Path(argv[1])
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / file_name
+    return None
+
+
+def read_table(path, names, quantity):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error.strerror}") from None
+
+    rows = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        where = f"{path}:{number}"
+        if len(fields) != 3:
+            raise TableError(f"{where}: expected a cell name and two {quantity}s, got {line.strip()!r}")
+        name = fields[0]
+        if name not in names:
+            raise TableError(f"{where}: unknown cell {name}")
+        if name in rows:
+            raise TableError(f"{where}: {name} appears twice")
+        try:
+            values = tuple(float(field) for field in fields[1:])
+        except ValueError:
+            raise TableError(f"{where}: {quantity}s of {name} do not parse: {line.strip()!r}") from None
+        for value in values:
+            if not (math.isfinite(value) and value > 0):
+                raise TableError(f"{where}: {quantity} {value} of {name} is not positive and finite")
+        rows[name] = values
+
+    if not rows:
+        raise TableError(f"{path} holds no {quantity}s")
+    missing = [name for name in names if name not in rows]
+    if missing:
+        raise TableError(f"{path} lacks {', '.join(missing)}")
+    return rows
