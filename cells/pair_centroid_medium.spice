@@ -1,5 +1,5 @@
 * input pair M1, M2 at the short length: nfet_g5v0d10v5, four units of two 4 um by 2 um fingers a side, ABBA over BAAB
 .subckt pair_centroid_medium da db ga gb s b
-xma da ga s b sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=8
-xmb db gb s b sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=8
+xma da ga s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=8
+xmb db gb s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=8
 .ends

@@ -1,5 +1,5 @@
 * comparator load M3, M4: pfet_g5v0d10v5, four units of two 2 um by 2 um fingers a side, ABBA over BAAB
 .subckt pair_centroid_small da db ga gb s b
-xma da ga s b sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=8
-xmb db gb s b sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=8
+xma da ga s b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=8
+xmb db gb s b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=8
 .ends

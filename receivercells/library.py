@@ -2,6 +2,7 @@
 
 from functools import partial
 
+from .primitives.capacitor import capacitor
 from .primitives.device import unit_device
 from .primitives.guard_ring import guarded
 from .primitives.mirror import mirror
@@ -16,10 +17,10 @@ PAIRS = {
 
 # unit of two fingers, per finger in um, and the output ratio
 MIRRORS = {
-    "small": dict(kind="nfet", width=2.1, length=4.0, ratio=1),
-    "medium": dict(kind="nfet", width=2.1, length=4.0, ratio=6),
-    "large": dict(kind="nfet", width=2.1, length=4.0, ratio=20),
-    "load": dict(kind="pfet", width=2.1, length=4.0, ratio=1),
+    "small": dict(kind="nfet", width=2.1, length=8.0, ratio=1),
+    "medium": dict(kind="nfet", width=2.1, length=8.0, ratio=6),
+    "large": dict(kind="nfet", width=2.1, length=8.0, ratio=20),
+    "load": dict(kind="pfet", width=2.1, length=8.0, ratio=1),
 }
 
 CELLS = {}
@@ -31,6 +32,13 @@ for style in ("interdigitated", "centroid"):
 for size, values in MIRRORS.items():
     name = f"mirror_{size}"
     CELLS[name] = partial(mirror, name, **values)
+
+# requested values in pF
+CAPACITORS = {"small": 1.0, "medium": 5.0, "large": 10.0}
+
+for size, value in CAPACITORS.items():
+    name = f"capacitor_{size}"
+    CELLS[name] = partial(capacitor, name, value)
 
 # rings around an interdigitated pair of each size, NMOS in a p-tap ring, PMOS in an n-well ring
 RINGS = {"ptap": "nfet", "nwell": "pfet"}

@@ -75,3 +75,19 @@ NWELL_1 = 0.84
 
 # latch-up: any diffusion within this distance of a contacted tap
 LU_2 = 15.0
+
+# MiM capacitor (cap_mim_m3_1) and the metals over it
+CAPM_1 = 1.0          # capm width
+CAPM_2A = 0.84        # capm spacing
+CAPM_3 = 0.14         # met3 enclosure of capm
+CAPM_4 = 0.14         # capm enclosure of via3
+MIM_MIN_SIDE = 2.0    # smallest and largest unit the kit's cap_mim_m3_1 device takes
+MIM_MAX_SIDE = 30.0
+CAMIMC = 2.0e-15      # F/um2, the kit's typical area coefficient
+CPMIMC = 0.19e-15     # F/um, the kit's typical perimeter coefficient
+M3_DW = -0.025        # um, the kit's width bias of a MiM side
+VIA3_1 = 0.2          # via3 size
+VIA3_2 = 0.2          # via3 spacing
+M3_1 = 0.3
+M4_1 = 0.3
+M4_3 = 0.065          # met4 enclosure of via3

@@ -1,14 +1,10 @@
 import sys
 
+from receivercells.library import MIRRORS
 from receivercells.measure.table import TableError, read_table, table_path
 
 # output units for each unit of the diode-connected input
-RATIOS = {
-    "mirror_small": 1,
-    "mirror_medium": 6,
-    "mirror_large": 20,
-    "mirror_load": 1,
-}
+RATIOS = {f"mirror_{size}": values["ratio"] for size, values in MIRRORS.items()}
 
 
 def ratio_error_pct(iin, iout, ratio):

@@ -15,7 +15,7 @@ def table_path(argv, file_name):
     return None
 
 
-def read_table(path, names, quantity):
+def read_table(path, names, quantity, count=2):
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -27,8 +27,8 @@ def read_table(path, names, quantity):
         if not fields:
             continue
         where = f"{path}:{number}"
-        if len(fields) != 3:
-            raise TableError(f"{where}: expected a cell name and two {quantity}s, got {line.strip()!r}")
+        if len(fields) != count + 1:
+            raise TableError(f"{where}: expected a cell name and {count} {quantity}s, got {line.strip()!r}")
         name = fields[0]
         if name not in names:
             raise TableError(f"{where}: unknown cell {name}")

@@ -1,0 +1,9 @@
+* 10 pF, the hold capacitor C: six cap_mim_m3_1 units of 28.705 um by 28.705 um in two rows of three
+.subckt capacitor_large top bot
+xc1 top bot sky130_fd_pr__cap_mim_m3_1 w=28.705 l=28.705
+xc2 top bot sky130_fd_pr__cap_mim_m3_1 w=28.705 l=28.705
+xc3 top bot sky130_fd_pr__cap_mim_m3_1 w=28.705 l=28.705
+xc4 top bot sky130_fd_pr__cap_mim_m3_1 w=28.705 l=28.705
+xc5 top bot sky130_fd_pr__cap_mim_m3_1 w=28.705 l=28.705
+xc6 top bot sky130_fd_pr__cap_mim_m3_1 w=28.705 l=28.705
+.ends
