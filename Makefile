@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CONFIGS := $(filter signoff/primitives.toml,$(CONFIGS)) $(filter-out signoff/primitives.toml,$(CONFIGS))
 
-.PHONY: all venv build pytest signoff signoff-configs test pending clean
+.PHONY: all venv build pytest ring-check ring-check-built signoff signoff-configs test pending clean
 
 all: build
 
@@ -36,6 +36,13 @@ pytest: venv
 	@status=0; $(PYTHON) -m pytest || status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests" >&2; fi; \
 	exit $$status
+
+# guard rings, whose open segments rc extraction cannot see
+ring-check: build
+	$(MAKE) --no-print-directory ring-check-built
+
+ring-check-built:
+	$(PYTHON) -m receivercells.checks.guard_ring build/gds/ring_*.gds
 
 # sign-off
 define run_signoff
@@ -64,8 +71,8 @@ pending:
 # every stage is timed, and a failed build stops the rest
 test:
 	@failed=""; \
-	for stage in venv build pytest signoff; do \
-		case $$stage in signoff) target=signoff-configs ;; *) target=$$stage ;; esac; \
+	for stage in venv build pytest ring-check signoff; do \
+		case $$stage in signoff) target=signoff-configs ;; ring-check) target=ring-check-built ;; *) target=$$stage ;; esac; \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target || failed="$$failed $$stage"; \
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

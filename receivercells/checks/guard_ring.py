@@ -1,0 +1,226 @@
+"""Prove that a guard ring cell is closed, contacted, strapped, of its kind and tied."""
+
+import argparse
+import pathlib
+import sys
+
+import klayout.db as db
+
+from .. import layers, rules
+
+KINDS = ("ptap", "nwell")
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+# The generator centres the cuts of each side, so the gap at a corner can reach
+# the rule spacing plus half a pitch. Each cut is grown by half that gap plus
+# 10 nm, which still leaves a missing cut (pitch plus spacing) as a break.
+MARGIN = 0.01
+GROW = {
+    "licon": (rules.LICON_2 + (rules.LICON_1 + rules.LICON_2) / 2) / 2 + MARGIN,
+    "mcon": (rules.CT_2 + (rules.CT_1 + rules.CT_2) / 2) / 2 + MARGIN,
+}
+
+
+class Unreadable(Exception):
+    pass
+
+
+def read_top(path):
+    """The flattened top cell of a GDS file, as (layout, cell)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise Unreadable("file not found")
+    try:
+        with path.open("rb") as stream:
+            header = stream.read(4)
+    except OSError as error:
+        raise Unreadable(f"cannot open ({error.strerror})") from None
+    if header != GDS_HEADER:
+        raise Unreadable("not a GDS stream")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise Unreadable(f"unreadable GDS ({str(error).split(' in Layout.read')[0]})") from None
+    tops = layout.top_cells()
+    if not tops:
+        raise Unreadable("no top cell")
+    if len(tops) > 1:
+        raise Unreadable(f"{len(tops)} top cells ({', '.join(cell.name for cell in tops)})")
+    top = tops[0]
+    top.flatten(-1, True)
+    return layout, top
+
+
+def shapes(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def texts(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Texts()
+    return db.Texts(cell.begin_shapes_rec(index))
+
+
+def holes(polygon):
+    region = db.Region()
+    for index in range(polygon.holes()):
+        region.insert(db.Polygon(list(polygon.each_point_hole(index))))
+    return region
+
+
+def loops(region, gates):
+    """Merged polygons of region whose holes hold every gate, innermost first."""
+    found = []
+    for polygon in region.merged().each():
+        if polygon.holes() and (gates - holes(polygon)).is_empty():
+            found.append(polygon)
+    return sorted(found, key=lambda polygon: holes(polygon).area())
+
+
+def chain(cuts, grow, gates):
+    """True when the cuts, each grown by grow, merge into a loop around the gates."""
+    return bool(loops(cuts.sized(grow), gates))
+
+
+def kind_from_name(name):
+    for kind in KINDS:
+        if name.startswith(f"ring_{kind}_"):
+            return kind
+    return None
+
+
+class Drawn:
+    """The merged shapes of the layers the check reads."""
+
+    def __init__(self, layout, cell):
+        self.tap = shapes(layout, cell, layers.TAP)
+        self.licon = shapes(layout, cell, layers.LICON)
+        self.li = shapes(layout, cell, layers.LI)
+        self.mcon = shapes(layout, cell, layers.MCON)
+        self.met1 = shapes(layout, cell, layers.MET1)
+        self.nwell = shapes(layout, cell, layers.NWELL)
+        self.psdm = shapes(layout, cell, layers.PSDM)
+        self.nsdm = shapes(layout, cell, layers.NSDM)
+        self.gates = (shapes(layout, cell, layers.POLY) & shapes(layout, cell, layers.DIFF)).merged()
+        self.labels = texts(layout, cell, layers.MET1_LABEL)
+
+
+def check_loop(found, kind, supply, ring, dbu):
+    """Reasons the straps, cuts, implant and tie of a ring fail.
+
+    Without a tap loop (ring is None) the other layers are judged over every tap shape.
+    """
+    reasons = []
+    band = db.Region(ring) if ring is not None else found.tap
+    gates = found.gates
+
+    # straps over the ring
+    li = found.li & band
+    met1 = found.met1 & band
+    if not loops(li, gates):
+        reasons.append("li1 does not close a loop over the ring tap")
+    met1_loops = loops(met1, gates)
+    if not met1_loops:
+        reasons.append("met1 does not close a loop over the ring tap")
+
+    # cut chains
+    if not chain(found.licon & band, round(GROW["licon"] / dbu), gates):
+        reasons.append("the licon cuts on the ring tap leave a gap")
+    if not chain(found.mcon & li, round(GROW["mcon"] / dbu), gates):
+        reasons.append("the mcon cuts on the ring li1 leave a gap")
+
+    # implant and well
+    if kind == "ptap":
+        if not (band - found.psdm).is_empty():
+            reasons.append("psdm does not cover the ring tap of a ptap ring")
+        if not (band & found.nwell).is_empty():
+            reasons.append("nwell lies under the ring tap of a ptap ring")
+    else:
+        if not (band - found.nsdm).is_empty():
+            reasons.append("nsdm does not cover the ring tap of an nwell ring")
+        if not (band - found.nwell).is_empty():
+            reasons.append("nwell does not cover the ring tap of an nwell ring")
+
+    # supply label on the met1 joined to the ring
+    if met1_loops:
+        joined = found.met1.interacting(db.Region(met1_loops[0]))
+        if found.labels.with_text(supply, False).interacting(joined).is_empty():
+            reasons.append(f"ring is not tied to {supply}")
+    return reasons
+
+
+def check_cell(layout, cell, kind, supply):
+    """(passed, message) for one flattened top cell."""
+    kind = kind or kind_from_name(cell.name)
+    if kind is None:
+        return False, "ring kind unknown (not a ring_ptap_* or ring_nwell_* cell and no --kind)"
+
+    found = Drawn(layout, cell)
+    missing = [name for name, region in (("tap", found.tap), ("licon", found.licon),
+                                          ("li1", found.li), ("mcon", found.mcon),
+                                          ("met1", found.met1))
+               if region.is_empty()]
+    if found.gates.is_empty():
+        missing.append("gates (poly over diff)")
+    if missing:
+        return False, f"no {', '.join(missing)} in the layout"
+
+    count = found.gates.count()
+    rings = loops(found.tap, found.gates)
+    if not rings:
+        reasons = [f"no closed tap loop encloses the {count} gates"]
+        reasons += check_loop(found, kind, supply, None, layout.dbu)
+        return False, "; ".join(reasons)
+
+    # a cell may hold more than one tap loop, and any one that passes will do
+    failures = []
+    for ring in rings:
+        reasons = check_loop(found, kind, supply, ring, layout.dbu)
+        if not reasons:
+            return True, (f"closed {kind} ring of tap, licon, li1, mcon and met1 around "
+                          f"{count} gates, tied to {supply}")
+        failures.append(reasons)
+    return False, "; ".join(failures[0])
+
+
+def check_file(path, kind=None, supply="b"):
+    """One report line for a GDS file, and whether it passed."""
+    try:
+        layout, cell = read_top(path)
+    except Unreadable as error:
+        return False, f"FAIL {path}: {error}"
+    try:
+        passed, message = check_cell(layout, cell, kind, supply)
+    except Exception as error:
+        # a check that cannot finish is a failure, never a pass
+        text = " ".join(str(error).split())
+        passed, message = False, f"check stopped ({type(error).__name__}: {text})"
+    return passed, f"{'PASS' if passed else 'FAIL'} {cell.name}: {message}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m receivercells.checks.guard_ring",
+                                     description=__doc__)
+    parser.add_argument("gds", nargs="+", help="GDS files, one ring cell each")
+    parser.add_argument("--supply", default="b", help="port the ring is tied to (default: b)")
+    parser.add_argument("--kind", choices=KINDS, help="ring kind (default: from the cell name)")
+    args = parser.parse_args(argv)
+    if not args.supply:
+        parser.error("--supply must not be empty")
+
+    status = 0
+    for path in args.gds:
+        passed, line = check_file(path, args.kind, args.supply)
+        print(line, flush=True)
+        if not passed:
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
