@@ -9,6 +9,14 @@ and 11 come from a second pass over the plan, made by reading alone with
 nothing simulated. Both faults hold for the plan as written, and neither fix is
 built yet.
 
+No row of the table concerns the guard rings, but one planted fault does.
+RC extraction cannot see a missing ring segment, so the fault
+cut_ring_segment (tests/faults/cut_ring_segment.patch), which drops the left
+side of every ring loop, is judged by the ring check. ``make
+ring-check-built`` caught it by printing "no closed tap loop encloses the 18
+gates" in run "signoff run signoff/primitives.toml --only faults,
+2026-12-23".
+
 Faults
 ------
 
@@ -60,9 +68,10 @@ Faults
        as few large units.
      - ``make test`` and .ci/run print the time of each stage. The budget per
        bench applies once the demodulator benches exist
-       (``ask_demodulator:spec:*``). The primitives sign-off took about
-       1 minute on 8 cores in run "signoff run signoff/primitives.toml,
-       2026-12-23".
+       (``ask_demodulator:spec:*``). With 21 primitive cells, four
+       benches and five planted faults, the sign-off stage of both
+       configurations took 51 s and the whole of .ci/run 91 s on 8 cores
+       (clean clone, 2026-12-23).
    * - 4
      - The worst corners are sf and fs, not ss. At 0 C the NMOS VGS is
        0.938 V at fs against 0.907 V at ss, and the PMOS VSG is 1.101 V at sf
@@ -112,12 +121,22 @@ Faults
      - The mirror row holds the output drain at vdd/2 (limit 2 percent, and a
        unit L of 1 um read 4.9 percent at tt with the output at 1.4 V). The
        capacitor row compares the extracted value with the requested one.
-     - The locked rows now hold the mirror output at vdd/2 and compare the MiM
-       value with the requested one. Pending rows
-       ``primitives:spec:mirror_ratio_error``,
-       ``primitives:spec:capacitor_value_error``,
-       ``receivercells:fault:short_mirror_unit`` and
-       ``receivercells:fault:short_mim_unit``.
+     - Covered. The mirror bench (benches/mirror.sp with
+       receivercells/measure/mirror.py) holds each output at vdd/2, and spec
+       row mirror_ratio_error reads 1.586 percent worst (ss_85C_2v8) against
+       2 percent. The capacitor bench (benches/capacitor.sp with
+       receivercells/measure/capacitor.py) compares each extracted array with
+       the value requested in receivercells/library.py, and spec row
+       capacitor_value_error reads 0.612 percent worst against 2 percent.
+       Both figures are from run "signoff run signoff/primitives.toml,
+       2026-12-23". The planted fault tests/faults/short_mirror_unit.patch
+       (``[[fault]]`` short_mirror_unit, unit L cut from 8 um to 1 um in the
+       sizes and netlists) was caught by spec:mirror_ratio_error at 8.47
+       percent (ff_85C_2v8). The planted fault
+       tests/faults/short_mim_unit.patch (``[[fault]]`` short_mim_unit, every
+       unit 5 percent short in y, with the netlists following) was caught by
+       spec:capacitor_value_error at 4.48 percent. Both catches are from run
+       "signoff run signoff/primitives.toml --only faults, 2026-12-23".
    * - 8
      - The weak-mirror fault could not be planted. With I1 one unit of the
        shared mirror, no edit weakens I1 alone, and a unit L ten times longer
