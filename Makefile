@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CONFIGS := $(filter signoff/primitives.toml,$(CONFIGS)) $(filter-out signoff/primitives.toml,$(CONFIGS))
 
-.PHONY: all venv build pytest ring-check ring-check-built signoff signoff-configs test pending clean
+.PHONY: all venv build gmid pytest ring-check ring-check-built signoff signoff-configs test pending clean
 
 all: build
 
@@ -29,6 +29,10 @@ $(VENV)/.installed: pyproject.toml
 # layouts
 build: venv
 	$(PYTHON) -m receivercells.build
+
+# gm/ID tables of both devices at every corner and temperature
+gmid: venv
+	$(PYTHON) -m receivercells.gmid.sweep --out build/gmid
 
 # unit tests
 pytest: venv

@@ -41,8 +41,12 @@ Faults
        +3 sigma design offset. The VDDmax form is kept only to reproduce the
        paper's printed values. A current-limited charge path is the recorded
        alternative.
-     - Not built yet. Pending rows ``receivercells:gmid:hand_method`` (the
-       VDDmin form and the net charge per carrier cycle) and
+     - In part. receivercells/gmid/hand.py holds the VDDmin form beside the
+       paper's: tests/test_hand.py::test_net_charge_both_forms and
+       ::test_review_switch_current (0.72 uA at an 8.5 us window for
+       11.15 pF, 1.2 V and 120 nA) and ::test_comparison_windows. Its use on
+       the committed sizes at every corner waits for the sizing (pending row
+       ``receivercells:gmid:sizing``), and the runs for
        ``ask_demodulator:spec:*`` (bit_hold, ripple_bit_errors).
    * - 2
      - The hysteresis of inverter A is not set against the droop of the hold
@@ -54,9 +58,12 @@ Faults
        0.5 V), with VTH- under the trough and VTH+ under the peak of the hold
        node in the 1 state at ff 85 C 2.0 V. C may go up to 15 pF to lower the
        droop.
-     - Not built yet. Pending rows ``receivercells:gmid:hand_method``
-       (hysteresis budget), ``ask_demodulator:spec:*``
-       (ripple_extra_transitions) and ``receivercells:study:crossings``.
+     - In part. ``hysteresis_budget`` and ``droop`` in
+       receivercells/gmid/hand.py, with tests/test_hand.py::test_hysteresis_budget
+       and ::test_review_droop. The budget on the committed sizes waits for
+       ``receivercells:gmid:sizing``, and the runs for
+       ``ask_demodulator:spec:*`` (ripple_extra_transitions) and
+       ``receivercells:study:crossings``.
    * - 3
      - CI time. Thirty-six long transients at a cap of 3 minutes each need
        108 thread-minutes, which is 54 minutes on two cores before Monte
@@ -81,7 +88,16 @@ Faults
      - The gm/ID tables include sf and fs. The pair and the tail are sized at
        fs 0 C, the PMOS devices and M at sf 0 C. The crossings run sf_0C_2v0
        and fs_0C_2v0 with 120 nA and high cap.
-     - Not built yet. Pending rows ``receivercells:gmid:tables`` and
+     - In part. The gm/ID tables hold sf and fs at 0, 27 and 85 C
+       (``make gmid``, doc/gmid.rst). From them, at gm/ID = 20, L = 2 um and
+       VSB = 0.1 V, the nfet needs 0.930 V at fs 0 C against 0.897 V at ss
+       0 C, and at gm/ID = 12 and L = 8 um the pfet needs 1.278 V at sf 0 C
+       against 1.238 V at ss 0 C, which bears the fault out. The lookup is
+       held to an operating point by
+       tests/test_gmid_lookup.py::test_lookup_matches_an_operating_point, and
+       the worst-corner pickers by tests/test_hand.py::test_picker_worst_first
+       and ::test_picker_worst_last. The sizing at those corners waits for
+       ``receivercells:gmid:sizing``, the crossings for
        ``receivercells:study:crossings``.
    * - 5
      - An interdigitated pair of single fingers (ABBA in one row with shared

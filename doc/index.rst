@@ -5,4 +5,5 @@ receivercells
    :maxdepth: 1
 
    primitives
+   gmid
    design_review
