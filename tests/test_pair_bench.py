@@ -1,13 +1,6 @@
-import os
-import re
-import shutil
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from benches import figures, run_bench
 
 # stand-in capacitors in fF: da to s, db to b, da to db
 STAND_INS = {
@@ -36,34 +29,14 @@ def stand_in(name, ca, cb, cc):
     ]
 
 
-def figures(text):
-    matches = (re.fullmatch(r"(\w+) = (\S+)", line.strip()) for line in text.splitlines())
-    return {match[1]: float(match[2]) for match in matches if match}
-
-
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pair")
-    lines = (ROOT / "benches/pair.sp").read_text().splitlines()
-    inserted = [".param vdd=2.0"]
+    stand_ins = []
     for name, values in STAND_INS.items():
-        inserted += stand_in(name, *values)
-
-    # the first line of a deck is its title
-    (folder / "pair.sp").write_text("\n".join(lines[:1] + inserted + lines[1:]) + "\n")
-
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    spice = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, env=env,
-                           capture_output=True, text=True, timeout=300)
-    assert spice.returncode == 0, spice.stdout + spice.stderr
-    assert "error" not in (spice.stdout + spice.stderr).lower(), spice.stdout + spice.stderr
-
-    env = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    post = subprocess.run([sys.executable, "-m", "receivercells.measure.pair"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
-    assert post.returncode == 0, post.stderr
-    return folder, spice.stdout, post.stdout
+        stand_ins += stand_in(name, *values)
+    spice, post = run_bench(folder, "pair", "vdd=2.0", stand_ins)
+    return folder, spice, post
 
 
 def test_caps_file(bench):

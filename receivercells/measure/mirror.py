@@ -1,7 +1,7 @@
 import sys
 
 from receivercells.library import MIRRORS
-from receivercells.measure.table import TableError, read_table, table_path
+from receivercells.measure.table import report
 
 # output units for each unit of the diode-connected input
 RATIOS = {f"mirror_{size}": values["ratio"] for size, values in MIRRORS.items()}
@@ -12,23 +12,8 @@ def ratio_error_pct(iin, iout, ratio):
 
 
 def main(argv):
-    path = table_path(argv, "mirror_currents.txt")
-    if path is None:
-        print("mirror: SIGNOFF_DIR is not set and no current file was given", file=sys.stderr)
-        return 2
-
-    try:
-        currents = read_table(path, tuple(RATIOS), "current")
-    except TableError as error:
-        print(f"mirror: {error}", file=sys.stderr)
-        return 1
-
-    # fixed point, because signoff takes a tiny figure in exponent form for one missing its unit prefix
-    errors = {name: ratio_error_pct(*currents[name], ratio) for name, ratio in RATIOS.items()}
-    for name, value in errors.items():
-        print(f"ratio_error_pct_{name} = {value:.6f}")
-    print(f"ratio_error_pct = {max(errors.values()):.6f}")
-    return 0
+    return report("mirror", argv, "mirror_currents.txt", tuple(RATIOS), "current", "ratio_error_pct",
+                  "ratio_error_pct", lambda name, iin, iout: ratio_error_pct(iin, iout, RATIOS[name]))
 
 
 if __name__ == "__main__":

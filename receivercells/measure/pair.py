@@ -1,15 +1,9 @@
 import sys
 
-from receivercells.measure.table import TableError, read_table, table_path
+from receivercells.library import CELLS as LIBRARY
+from receivercells.measure.table import report
 
-CELLS = (
-    "pair_interdigitated_small",
-    "pair_centroid_small",
-    "pair_interdigitated_medium",
-    "pair_interdigitated_large",
-    "pair_centroid_medium",
-    "pair_centroid_large",
-)
+CELLS = tuple(sorted(name for name in LIBRARY if name.startswith("pair_")))
 
 
 def imbalance_pct(ca, cb):
@@ -17,23 +11,8 @@ def imbalance_pct(ca, cb):
 
 
 def main(argv):
-    path = table_path(argv, "pair_caps.txt")
-    if path is None:
-        print("pair: SIGNOFF_DIR is not set and no capacitance file was given", file=sys.stderr)
-        return 2
-
-    try:
-        caps = read_table(path, CELLS, "capacitance")
-    except TableError as error:
-        print(f"pair: {error}", file=sys.stderr)
-        return 1
-
-    # fixed point, because signoff takes a tiny figure in exponent form for one missing its unit prefix
-    imbalances = {name: imbalance_pct(*caps[name]) for name in CELLS}
-    for name, value in imbalances.items():
-        print(f"imbalance_pct_{name} = {value:.6f}")
-    print(f"drain_imbalance_pct = {max(imbalances.values()):.6f}")
-    return 0
+    return report("pair", argv, "pair_caps.txt", CELLS, "capacitance", "imbalance_pct",
+                  "drain_imbalance_pct", lambda name, ca, cb: imbalance_pct(ca, cb))
 
 
 if __name__ == "__main__":

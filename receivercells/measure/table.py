@@ -1,5 +1,6 @@
 import math
 import os
+import sys
 from pathlib import Path
 
 
@@ -49,3 +50,24 @@ def read_table(path, names, quantity, count=2):
     if missing:
         raise TableError(f"{path} lacks {', '.join(missing)}")
     return rows
+
+
+def report(tool, argv, file_name, names, quantity, each, worst, compute, count=2):
+    """Read a table, print a figure for each cell and the greatest; return the exit status."""
+    path = table_path(argv, file_name)
+    if path is None:
+        print(f"{tool}: SIGNOFF_DIR is not set and no {quantity} file was given", file=sys.stderr)
+        return 2
+
+    try:
+        rows = read_table(path, names, quantity, count)
+    except TableError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+
+    # fixed point, because signoff takes a tiny figure in exponent form for one missing its unit prefix
+    values = {name: compute(name, *rows[name]) for name in names}
+    for name, value in values.items():
+        print(f"{each}_{name} = {value:.6f}")
+    print(f"{worst} = {max(values.values()):.6f}")
+    return 0
