@@ -13,6 +13,8 @@ On a fresh machine, two commands cover the work:
 
 Both make the virtual environment in .venv when it is missing or when pyproject.toml has changed. `make` alone builds the layouts into build/gds, and `make signoff-primitives` signs off one configuration. CI runs `.ci/run`, which checks the tools and calls `make test`.
 
+Other targets: `make ring-check` proves every guard ring closed, contacted and tied (RC extraction cannot see an open ring), and `make gmid` writes the gm/ID tables of both thick-oxide devices at every corner and temperature into build/gmid.
+
 ## Sign-off
 
 `signoff` is the project's sign-off tool. It must be on PATH and is not part of this repository. A design is signed off only when the last line of its run is SIGNOFF PASS. SIGNOFF OPEN means that every failure is listed in signoff/pending, the list of open items, which CI prints on every run. FAIL and ERROR fail CI.
@@ -33,4 +35,4 @@ Both make the virtual environment in .venv when it is missing or when pyproject.
 
 ## Requirements
 
-gdstk and numpy come from PyPI and are installed into .venv with pytest. The EDA tools are taken from the machine (magic, netgen, ngspice, klayout, xschem), and the kit is sky130A under $PDK_ROOT.
+gdstk, klayout (the Python module, for the ring check) and numpy come from PyPI and are installed into .venv with pytest. The EDA tools are taken from the machine (magic, netgen, ngspice, klayout, xschem), and the kit is sky130A under $PDK_ROOT.
