@@ -76,12 +76,8 @@ def capacitor(name, value_pf):
         x, y = column * pitch, row * pitch
         drawing.rect(layers.CAPM, x, y, x + side, y + side)
         centre = x + floor_grid(side // 2)
-        vias = (side - 2 * margin - VIA3) // via_pitch + 1
-        span = (vias - 1) * via_pitch + VIA3
-        start = y + floor_grid((side - span) // 2)
-        for step in range(vias):
-            via_y = start + step * via_pitch
-            drawing.rect(layers.VIA3, centre - VIA3 // 2, via_y, centre + VIA3 // 2, via_y + VIA3)
+        drawing.cuts(layers.VIA3, y, y + side, centre - VIA3 // 2, VIA3, via_pitch, margin,
+                     vertical=True)
         if row == rows - 1:
             drawing.rect(layers.MET4, centre - STRAP // 2, y, centre + STRAP // 2, top_bus + BUS)
         else:

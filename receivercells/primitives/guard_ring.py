@@ -1,7 +1,7 @@
 """Closed guard rings: a p-tap ring, or an n-tap ring in n-well."""
 
 from .. import layers, rules
-from .device import CUT, MCON_PITCH, CUT_PITCH, Drawing, floor_grid, nm
+from .device import CUT, CUT_PITCH, MCON_PITCH, Drawing, nm
 
 KINDS = ("ptap", "nwell")
 RING = nm(rules.LICON_1 + 2 * rules.LICON_7)        # tap width
@@ -21,19 +21,6 @@ def loop(drawing, layer, x0, y0, x1, y1, width):
     drawing.rect(layer, x0 - width, y0 - width, x1 + width, y0)
     drawing.rect(layer, x0 - width, y0, x0, y1)
     drawing.rect(layer, x1, y0, x1 + width, y1)
-
-
-def side_cuts(drawing, layer, start, stop, across, pitch, vertical):
-    """Cuts centred on a side, from start to stop along it."""
-    count = (stop - start - CUT) // pitch + 1
-    span = (count - 1) * pitch + CUT
-    first = start + floor_grid((stop - start - span) // 2)
-    for index in range(count):
-        along = first + index * pitch
-        if vertical:
-            drawing.rect(layer, across - CUT // 2, along, across + CUT // 2, along + CUT)
-        else:
-            drawing.rect(layer, along, across - CUT // 2, along + CUT, across + CUT // 2)
 
 
 def draw_ring(drawing, kind, x0, y0, x1, y1):
@@ -57,11 +44,11 @@ def draw_ring(drawing, kind, x0, y0, x1, y1):
     centre = RING // 2
     end = inset + nm(rules.M1_5)
     for layer, pitch in ((layers.LICON, CUT_PITCH), (layers.MCON, MCON_PITCH)):
-        side_cuts(drawing, layer, x0 - RING + end, x1 + RING - end, y1 + centre, pitch, False)
-        side_cuts(drawing, layer, x0 - RING + end, x1 + RING - end, y0 - centre, pitch, False)
+        for across in (y1 + centre, y0 - centre):
+            drawing.cuts(layer, x0 - RING + end, x1 + RING - end, across - CUT // 2, CUT, pitch, 0)
         start, stop = y0 - centre + CUT // 2 + pitch - CUT, y1 + centre - CUT // 2 - pitch + CUT
-        side_cuts(drawing, layer, start, stop, x0 - centre, pitch, True)
-        side_cuts(drawing, layer, start, stop, x1 + centre, pitch, True)
+        for across in (x0 - centre, x1 + centre):
+            drawing.cuts(layer, start, stop, across - CUT // 2, CUT, pitch, 0, vertical=True)
 
     outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
     if kind == "nwell":
