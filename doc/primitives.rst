@@ -10,8 +10,8 @@ are rows of such devices, the capacitor is an array of cap_mim_m3_1 units, and
 the guard ring closes a contacted tap loop around another cell. The layer map
 (receivercells/layers.py) and the drawing rules (receivercells/rules.py) are
 the project's own, taken from the kit's documented layer numbers and periphery
-rules, and each rule value is named after its rule (for example ``POLY_2`` for
-poly.2).
+rules, and each rule value is named after its rule (for example ``LICON_5C`` for
+licon.5c).
 
 Layers
 ------
