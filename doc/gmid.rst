@@ -51,7 +51,10 @@ receivercells/gmid/lookup.py interpolates a table linearly in VGS, VDS and VSB
 and in log L, with ID/W interpolated in log. It gives gm/ID, ID/W, gm/gds,
 vdsat and vth against VGS, and the VGS, ID/W, gm/gds and VDS,sat at a given
 gm/ID. A gm/ID is looked up on the falling branch of the curve that ends at
-2.8 V, and a point outside the table raises.
+2.8 V. A point outside the table raises ``OutOfTable``, and a query that is
+not a finite number (NaN, an infinity, a string or a bool) raises
+``BadQuery`` with the name of the argument and its value (for example
+``nfet_tt_27C.npz: L '2' is not a finite number``).
 
 Figures for the sizing
 ----------------------

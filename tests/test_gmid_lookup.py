@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import subprocess
@@ -7,7 +8,7 @@ import numpy as np
 import pytest
 
 from receivercells.gmid import sweep
-from receivercells.gmid.lookup import (Curve, OutOfTable, TableError, load_table, open_table,
+from receivercells.gmid.lookup import (BadQuery, Curve, OutOfTable, TableError, load_table, open_table,
                                        table_file, write_table)
 
 OPERATING_POINT = """\
@@ -164,6 +165,61 @@ def test_points_outside_the_table_raise(tables):
         curve.id_per_w(np.array([-0.001, 1.0]))
     with pytest.raises(OutOfTable, match="above the top of the falling branch"):
         table.vgs(curve.gm_id_values.max() + 0.01, 1, 1.0)
+
+
+# garbled queries
+
+GARBLED = [math.nan, math.inf, "0.5", True]
+QUERY = {"VGS": 0.3, "gm/ID": 17.0, "L": 2.0, "VDS": 0.75, "VSB": 0.25}
+CURVE_QUERIES = [("gm_id", "VGS"), ("id_per_w", "VGS"), ("gm_gds", "VGS"), ("vdsat", "VGS"), ("vth", "VGS"),
+                 ("vgs_at", "gm/ID"), ("at_gm_id", "gm/ID")]
+TABLE_QUERIES = [(method, names, name)
+                 for method, names in (("curve", ("L", "VDS", "VSB")), ("vgs", ("gm/ID", "L", "VDS", "VSB")),
+                                       ("at_gm_id", ("gm/ID", "L", "VDS", "VSB")))
+                 for name in names]
+
+
+@pytest.fixture(scope="module")
+def small_table(tmp_path_factory):
+    return load_table(synthetic(tmp_path_factory.mktemp("synthetic") / "nfet_tt_27C.npz"))
+
+
+@pytest.mark.parametrize("method, name", CURVE_QUERIES)
+@pytest.mark.parametrize("bad", GARBLED, ids=repr)
+def test_curve_rejects_garbled_query(small_table, method, name, bad):
+    lookup = getattr(small_table.curve(2.0, 0.75, 0.25), method)
+    with pytest.raises(BadQuery, match=rf": {re.escape(name)} \S+ is not a finite number"):
+        lookup(bad)
+    lookup(QUERY[name])
+
+
+@pytest.mark.parametrize("method, names, name", TABLE_QUERIES, ids=str)
+@pytest.mark.parametrize("bad", GARBLED, ids=repr)
+def test_table_rejects_garbled_query(small_table, method, names, name, bad):
+    lookup = getattr(small_table, method)
+    arguments = {key: QUERY[key] for key in names}
+    with pytest.raises(BadQuery, match=rf": {re.escape(name)} \S+ is not a finite number"):
+        lookup(*{**arguments, name: bad}.values())
+    lookup(*arguments.values())
+
+
+@pytest.mark.parametrize("bad", [np.array([0.3, np.nan]), np.array([-np.inf, 0.3]), [0.3, "0.5"],
+                                 np.array([True, False]), []], ids=repr)
+def test_vgs_array_rejects_garbled_entries(small_table, bad):
+    curve = small_table.curve(2.0, 0.75, 0.25)
+    with pytest.raises(BadQuery, match="VGS .*(is not a finite number|holds no values)"):
+        curve.gm_id(bad)
+    assert curve.gm_id([0.3, 0.5]) == pytest.approx([17, 15])
+
+
+def test_garbled_query_messages(small_table):
+    message = r"^nfet tt 27C L=2 VDS=0.75 VSB=0.25: gm/ID '15' is not a finite number$"
+    with pytest.raises(BadQuery, match=message):
+        small_table.at_gm_id("15", 2.0, 0.75, 0.25)
+    with pytest.raises(BadQuery, match=r"^nfet_tt_27C.npz: L '2' is not a finite number$"):
+        small_table.curve("2", 0.5)
+    with pytest.raises(BadQuery, match=r"^curve: VGS nan is not a finite number$"):
+        curve([30, 20, 10]).vdsat(np.array([0.1, np.nan]))
 
 
 # damaged files

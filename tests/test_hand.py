@@ -107,6 +107,14 @@ def test_comparison_windows():
     assert hand.comparison_window(30e-3, 0.0, T) == pytest.approx(T / 2, rel=1e-12)
 
 
+def test_negative_offset_windows():
+    # a sine is above -A/2 from -30 to 210 degrees, 120 either side of its peak
+    assert hand.comparison_window(30e-3, -15e-3, T) == pytest.approx(2 * T / 3, rel=1e-12)
+    assert T * (1 - 1e-4) < hand.comparison_window(30e-3, -30e-3 * (1 - 1e-9), T) < T
+    with pytest.raises(ValueError, match="offset"):
+        hand.comparison_window(30e-3, -30e-3 * (1 + 1e-9), T)
+
+
 def test_review_droop():
     step = hand.droop(120e-9, T, hand.comparison_window(30e-3, 15e-3, T), 10e-12)
     assert step == pytest.approx(0.296, abs=1e-3)

@@ -2,15 +2,18 @@
 
 The pfet is tabulated in magnitudes, so its vgs, vds and vsb are VSG, VSD and VBS. Figures are
 linear in VGS, VDS, VSB and log(L) between tabulated points, except ID/W, which is interpolated
-as log(ID/W) because it is close to exponential in VGS below threshold.
+as log(ID/W) because it is close to exponential in VGS below threshold. A query value that is not
+a finite number raises BadQuery, and one outside the table raises OutOfTable.
 """
 
 import json
+import math
 import os
 import pathlib
 import zipfile
 import zlib
 from dataclasses import dataclass
+from numbers import Real
 
 import numpy as np
 
@@ -25,6 +28,44 @@ class TableError(Exception):
 
 class OutOfTable(ValueError):
     pass
+
+
+class BadQuery(ValueError):
+    pass
+
+
+# query checks
+
+def _is_number(value):
+    return isinstance(value, Real) and not isinstance(value, bool)
+
+
+def _shown(value):
+    return repr(float(value)) if _is_number(value) else repr(value)
+
+
+def _finite(value, name, where):
+    if _is_number(value) and math.isfinite(value):
+        return float(value)
+    raise BadQuery(f"{where}: {name} {_shown(value)} is not a finite number")
+
+
+def _finite_array(values, name, where):
+    """A scalar as a float, an array as a float array."""
+    if _is_number(values):
+        return _finite(values, name, where)
+    try:
+        array = np.asarray(values)
+    except ValueError:
+        array = None
+    if array is None or array.dtype.kind not in "iuf":
+        raise BadQuery(f"{where}: {name} {values!r} is not a finite number")
+    if array.size == 0:
+        raise BadQuery(f"{where}: {name} holds no values")
+    if not np.all(np.isfinite(array)):
+        bad = array[~np.isfinite(array)].flat[0]
+        raise BadQuery(f"{where}: {name} {_shown(bad)} is not a finite number")
+    return array.astype(float)
 
 
 def table_file(folder, device, corner, temperature):
@@ -125,6 +166,7 @@ class Curve:
         self.label = label
 
     def _at(self, values, vgs):
+        vgs = _finite_array(vgs, "VGS", self.label)
         low, high = np.min(vgs), np.max(vgs)
         if low < self.vgs[0] - 1e-9 or high > self.vgs[-1] + 1e-9:
             raise OutOfTable(f"{self.label}: VGS {low if low < self.vgs[0] else high:g} is outside "
@@ -154,6 +196,7 @@ class Curve:
         return int(rising[-1]) + 1 if rising.size else 0
 
     def vgs_at(self, gm_id):
+        gm_id = _finite(gm_id, "gm/ID", self.label)
         start = self.branch()
         falling = self.gm_id_values[start:]
         top, bottom = falling[0], falling[-1]
@@ -198,6 +241,9 @@ class Table:
         return f"Table({self.device} {self.corner} {self.temperature:g}C, {self.path})"
 
     def curve(self, length, vds, vsb=0.0):
+        length = _finite(length, "L", self.path.name)
+        vds = _finite(vds, "VDS", self.path.name)
+        vsb = _finite(vsb, "VSB", self.path.name)
         label = f"{self.device} {self.corner} {self.temperature:g}C L={length:g} VDS={vds:g} VSB={vsb:g}"
         try:
             corners = [
