@@ -54,6 +54,22 @@ xcl_b cl_b_da cl_b_db 0 0 0 0 pair_centroid_large
 vcl_b_da cl_b_da 0 dc {vdd/2}
 vcl_b_db cl_b_db 0 dc {vdd/2} ac 1
 
+* pair_interdigitated_odd_grid
+xio_a io_a_da io_a_db 0 0 0 0 pair_interdigitated_odd_grid
+vio_a_da io_a_da 0 dc {vdd/2} ac 1
+vio_a_db io_a_db 0 dc {vdd/2}
+xio_b io_b_da io_b_db 0 0 0 0 pair_interdigitated_odd_grid
+vio_b_da io_b_da 0 dc {vdd/2}
+vio_b_db io_b_db 0 dc {vdd/2} ac 1
+
+* pair_centroid_odd_grid
+xco_a co_a_da co_a_db vdd vdd vdd vdd pair_centroid_odd_grid
+vco_a_da co_a_da 0 dc {vdd/2} ac 1
+vco_a_db co_a_db 0 dc {vdd/2}
+xco_b co_b_da co_b_db vdd vdd vdd vdd pair_centroid_odd_grid
+vco_b_da co_b_da 0 dc {vdd/2}
+vco_b_db co_b_db 0 dc {vdd/2} ac 1
+
 .control
 ac lin 1 1meg 1meg
 
@@ -72,6 +88,10 @@ let ca_cm = -imag(i(vcm_a_da))/omega
 let cb_cm = -imag(i(vcm_b_db))/omega
 let ca_cl = -imag(i(vcl_a_da))/omega
 let cb_cl = -imag(i(vcl_b_db))/omega
+let ca_io = -imag(i(vio_a_da))/omega
+let cb_io = -imag(i(vio_b_db))/omega
+let ca_co = -imag(i(vco_a_da))/omega
+let cb_co = -imag(i(vco_b_db))/omega
 
 * capacitances in farads for the post script
 echo "pair_interdigitated_small $&ca_is $&cb_is" > pair_caps.txt
@@ -80,6 +100,8 @@ echo "pair_interdigitated_medium $&ca_im $&cb_im" >> pair_caps.txt
 echo "pair_interdigitated_large $&ca_il $&cb_il" >> pair_caps.txt
 echo "pair_centroid_medium $&ca_cm $&cb_cm" >> pair_caps.txt
 echo "pair_centroid_large $&ca_cl $&cb_cl" >> pair_caps.txt
+echo "pair_interdigitated_odd_grid $&ca_io $&cb_io" >> pair_caps.txt
+echo "pair_centroid_odd_grid $&ca_co $&cb_co" >> pair_caps.txt
 
 * figures in fF
 let cdrain_a_pair_interdigitated_small_ff = 1e15*ca_is
@@ -94,12 +116,18 @@ let cdrain_a_pair_centroid_medium_ff = 1e15*ca_cm
 let cdrain_b_pair_centroid_medium_ff = 1e15*cb_cm
 let cdrain_a_pair_centroid_large_ff = 1e15*ca_cl
 let cdrain_b_pair_centroid_large_ff = 1e15*cb_cl
+let cdrain_a_pair_interdigitated_odd_grid_ff = 1e15*ca_io
+let cdrain_b_pair_interdigitated_odd_grid_ff = 1e15*cb_io
+let cdrain_a_pair_centroid_odd_grid_ff = 1e15*ca_co
+let cdrain_b_pair_centroid_odd_grid_ff = 1e15*cb_co
 print cdrain_a_pair_interdigitated_small_ff cdrain_b_pair_interdigitated_small_ff
 print cdrain_a_pair_centroid_small_ff cdrain_b_pair_centroid_small_ff
 print cdrain_a_pair_interdigitated_medium_ff cdrain_b_pair_interdigitated_medium_ff
 print cdrain_a_pair_interdigitated_large_ff cdrain_b_pair_interdigitated_large_ff
 print cdrain_a_pair_centroid_medium_ff cdrain_b_pair_centroid_medium_ff
 print cdrain_a_pair_centroid_large_ff cdrain_b_pair_centroid_large_ff
+print cdrain_a_pair_interdigitated_odd_grid_ff cdrain_b_pair_interdigitated_odd_grid_ff
+print cdrain_a_pair_centroid_odd_grid_ff cdrain_b_pair_centroid_odd_grid_ff
 .endc
 
 .end

@@ -1,4 +1,4 @@
-* p-tap ring around an NMOS interdigitated pair of four units of two 4 um by 2 um fingers a side; the ring is the body b
+* p-tap ring in place of the body strips of an NMOS interdigitated pair of four units of two 4 um by 2 um fingers a side; the ring is the body b
 .subckt ring_ptap_medium da db ga gb s b
 xma da ga s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=8
 xmb db gb s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=8

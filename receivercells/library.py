@@ -3,8 +3,7 @@
 from functools import partial
 
 from .primitives.capacitor import capacitor
-from .primitives.device import unit_device
-from .primitives.guard_ring import guarded
+from .primitives.device import unit_device, widest_finger
 from .primitives.mirror import mirror
 from .primitives.pair import pair
 
@@ -20,7 +19,7 @@ MIRRORS = {
     "small": dict(kind="nfet", width=2.1, length=8.0, ratio=1),
     "medium": dict(kind="nfet", width=2.1, length=8.0, ratio=6),
     "large": dict(kind="nfet", width=2.1, length=8.0, ratio=20),
-    "load": dict(kind="pfet", width=2.1, length=8.0, ratio=1),
+    "load": dict(kind="pfet", width=2.1, length=10.0, ratio=1),
 }
 
 CELLS = {}
@@ -40,20 +39,32 @@ for size, value in CAPACITORS.items():
     name = f"capacitor_{size}"
     CELLS[name] = partial(capacitor, name, value)
 
-# rings around an interdigitated pair of each size, NMOS in a p-tap ring, PMOS in an n-well ring
+# rings in place of the body strips of an interdigitated pair of each size, NMOS in a p-tap
+# ring, PMOS in an n-tap ring in n-well
 RINGS = {"ptap": "nfet", "nwell": "pfet"}
 
-
-def ringed(name, kind, size):
-    values = dict(PAIRS[size], kind=RINGS[kind])
-    return guarded(name, kind, pair(f"{name}_pair", style="interdigitated", **values))
-
-
-for kind in RINGS:
-    for size in PAIRS:
+for kind, device in RINGS.items():
+    for size, values in PAIRS.items():
         name = f"ring_{kind}_{size}"
-        CELLS[name] = partial(ringed, name, kind, size)
+        CELLS[name] = partial(pair, name, style="interdigitated", body="ring",
+                              **dict(values, kind=device))
+
+    # the widest finger that the ring keeps within the latch-up distance, in a row long enough
+    # that the ring's ends do not reach its middle
+    name = f"ring_{kind}_widest"
+    CELLS[name] = partial(pair, name, device, widest_finger(1, "ring"), 1.0, 12, "interdigitated",
+                          body="ring")
 
 # the unit device at the ends of its size range, for drc and lvs of the base generator
 CELLS["unit_nfet_minimum"] = partial(unit_device, "unit_nfet_minimum", "nfet", 0.42, 0.5, 2)
 CELLS["unit_pfet_longest"] = partial(unit_device, "unit_pfet_longest", "pfet", 0.42, 20.0, 4)
+
+# sizes of an odd number of grid steps, whose halves fall between grid points
+CELLS["unit_odd_grid"] = partial(unit_device, "unit_odd_grid", "nfet", 1.455, 1.705, 4)
+CELLS["pair_interdigitated_odd_grid"] = partial(
+    pair, "pair_interdigitated_odd_grid", "nfet", 1.455, 1.705, 2, "interdigitated")
+CELLS["pair_centroid_odd_grid"] = partial(
+    pair, "pair_centroid_odd_grid", "pfet", 1.455, 1.705, 4, "centroid")
+CELLS["mirror_odd_grid"] = partial(mirror, "mirror_odd_grid", "nfet", 1.455, 4.005, 4)
+CELLS["ring_ptap_odd_grid"] = partial(
+    pair, "ring_ptap_odd_grid", "nfet", 1.455, 1.705, 2, "interdigitated", body="ring")

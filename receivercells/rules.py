@@ -38,6 +38,9 @@ VIA_5A = 0.085        # met1 enclosure of via on two adjacent edges
 # metal 2
 M2_5 = 0.085
 
+# latch-up, from Magic's rules: diffusion to a contacted tap of its own well
+LU_2 = 15.0
+
 # implants and markers
 NSD_ENCLOSURE = 0.125  # nsdm and psdm around diffusion or tap
 HVNTM_3 = 0.185        # hvntm enclosure of mv n-diffusion

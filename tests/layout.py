@@ -1,5 +1,6 @@
 """Nets of a drawn cell, traced through the rectangles of its layers."""
 
+import inspect
 from dataclasses import dataclass
 
 import gdstk
@@ -139,3 +140,31 @@ class Nets:
             result.setdefault(region.row, []).append(region)
         return {row: sorted(items, key=lambda region: region.box[0][0])
                 for row, items in result.items()}
+
+
+def sizes(entry):
+    """The generator arguments of a library cell, by name."""
+    return inspect.signature(entry.func).bind(*entry.args, **entry.keywords).arguments
+
+
+def devices(nets):
+    """Gate regions of each device, named by the drain strip next to the gate."""
+    found = {}
+    for regions in nets.rows().values():
+        for index, region in enumerate(regions):
+            if region not in nets.gates:
+                continue
+            sides = {neighbour.net for neighbour in (regions[index - 1], regions[index + 1])}
+            drains = sides - {"s"}
+            if drains:
+                (drain,) = drains
+                found.setdefault(drain, []).append(region)
+    return found
+
+
+def centroid(regions):
+    """Area-weighted centre of gate regions, in um."""
+    total = sum(region.area for region in regions)
+    x = sum(region.area * (region.box[0][0] + region.box[1][0]) / 2 for region in regions) / total
+    y = sum(region.area * (region.box[0][1] + region.box[1][1]) / 2 for region in regions) / total
+    return x, y

@@ -10,9 +10,10 @@ import pytest
 from receivercells import layers
 from receivercells.checks import guard_ring as check
 from receivercells.library import CELLS, PAIRS, RINGS
-from receivercells.primitives.device import Drawing
+from receivercells.primitives.drawing import Drawing
 from receivercells.primitives.guard_ring import RING, RING_GAP, draw_ring
 from receivercells.primitives.pair import pair
+from layout import Nets
 
 ROOT = Path(__file__).resolve().parents[1]
 RING_CELLS = sorted(name for name in CELLS if name.startswith("ring_"))
@@ -86,11 +87,13 @@ def bare_ring(kind, size):
 
 @pytest.mark.parametrize("name", RING_CELLS)
 def test_library_ring_passes(name, tmp_path, capsys):
-    status, lines = run(write(CELLS[name](), tmp_path), capsys=capsys)
+    cell = CELLS[name]()
+    status, lines = run(write(cell, tmp_path), capsys=capsys)
     kind = name.split("_")[1]
+    gates = len(Nets(cell).gates)
     assert status == 0, lines
     assert lines == [f"PASS {name}: closed {kind} ring of tap, licon, li1, mcon and met1 "
-                     "around 18 gates, tied to b"]
+                     f"around {gates} gates, tied to b"]
 
 
 @pytest.mark.parametrize("name", ["ring_ptap_small", "ring_nwell_large"])

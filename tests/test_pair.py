@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from receivercells.library import CELLS, PAIRS
+from receivercells.library import CELLS
+from receivercells.primitives.device import widest_finger
 from receivercells.primitives.pair import pair
-from layout import Nets
+from layout import Nets, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 PAIR_CELLS = sorted(name for name in CELLS if name.startswith("pair_"))
@@ -52,8 +53,7 @@ def test_drain_strips_match(nets):
 
 def test_fingers_per_device(nets):
     name, nets = nets
-    size = name.rsplit("_", 1)[1]
-    fingers = 2 * PAIRS[size]["units"]
+    fingers = 2 * sizes(CELLS[name])["units"]
     assert sum(gate.net == "ga" for gate in nets.gates) == fingers
     assert sum(gate.net == "gb" for gate in nets.gates) == fingers
 
@@ -91,6 +91,17 @@ def test_invalid_size_raises(change, message):
         pair("bad", **values)
     named = [str(value) for key, value in change.items() if key in ("width", "length", "units")]
     assert all(text in str(error.value) for text in named)
+
+
+@pytest.mark.parametrize("style, rows", [("interdigitated", 1), ("centroid", 2)])
+@pytest.mark.parametrize("body", ["strips", "ring"])
+def test_widest_finger_is_the_latch_up_limit(style, rows, body):
+    widest = widest_finger(rows, body)
+    pair("wide", "nfet", widest, 1.0, 4, style, body=body)
+    past = round(widest + 0.005, 3)
+    stack = "1 row" if rows == 1 else f"{rows} stacked rows"
+    with pytest.raises(ValueError, match=f"width = {past:g} um leaves .* body taps of {stack}, over"):
+        pair("wide", "nfet", past, 1.0, 4, style, body=body)
 
 
 def test_centroid_needs_four_units():

@@ -10,6 +10,8 @@ STAND_INS = {
     "pair_interdigitated_large": (40.0, 42.0, 0.0),
     "pair_centroid_medium": (20.5, 20.0, 1.0),
     "pair_centroid_large": (41.0, 40.0, 0.0),
+    "pair_interdigitated_odd_grid": (5.0, 5.1, 0.5),
+    "pair_centroid_odd_grid": (8.1, 8.0, 0.0),
 }
 
 # the coupling capacitor loads whichever drain is driven

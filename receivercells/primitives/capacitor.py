@@ -3,7 +3,7 @@
 import math
 
 from .. import layers, rules
-from .device import Drawing, floor_grid, nm
+from .drawing import Drawing, floor_grid, nm
 
 VIA3 = nm(rules.VIA3_1)
 PLATE_TAB = 2000           # met3 bottom plate beyond the array, where it is labelled

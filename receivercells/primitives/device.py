@@ -1,27 +1,19 @@
-"""Thick-oxide MOSFET rows and the multi-finger unit device."""
+"""Thick-oxide MOSFET rows, their body taps and the multi-finger unit device."""
 
 from dataclasses import dataclass, field
 
-import gdstk
-
 from .. import layers, rules
+from .drawing import CUT, CUT_PITCH, GRID, MCON_PITCH, Drawing, floor_grid, half, nm
+from .guard_ring import RING, draw_ring
 
 KINDS = ("nfet", "pfet")
 MODEL = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-GRID = nm(rules.GRID)
+BODIES = ("strips", "ring")
+RING_KIND = {"nfet": "ptap", "pfet": "nwell"}
 
 # row geometry, in nm
 STRIP = max(nm(rules.DIFFTAP_14), nm(rules.LICON_1 + 2 * rules.LICON_5C),
             nm(rules.LICON_1 + 2 * rules.LICON_11))
-CUT = nm(rules.LICON_1)
-CUT_PITCH = nm(rules.LICON_1 + rules.LICON_2)
-MCON_PITCH = nm(rules.CT_1 + rules.CT_2)
 VIA = nm(rules.VIA_1A)
 VIA_PITCH = nm(rules.VIA_1A + rules.VIA_2)
 STRAP = nm(rules.VIA_1A + 2 * rules.VIA_4A)     # met1 strip width
@@ -31,13 +23,15 @@ BUS_GAP = 280
 GATE_PAD_X = 500         # diffusion edge to the centre of a gate pad
 DRAIN_LINK_X = 1000      # diffusion edge to the centre of a drain link
 BODY_LINK = 300
-BODY_LINK_X = 1400       # diffusion edge to the inner edge of a body link
+BODY_LINK_X = 1400       # drain link to the inner edge of a body link
+TAP_GAP = 400            # outer bus edge to the body tap
 TAP = nm(rules.DIFFTAP_14)
+LATCH_UP = nm(rules.LU_2)
 
 
 def check_size(name, value, minimum, maximum=None):
     """Reject a size that is negative, under the minimum, over the maximum or off the grid."""
-    if not isinstance(value, (int, float)) or value != value:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
         raise ValueError(f"{name} = {value!r} is not a number")
     if value < 0:
         raise ValueError(f"{name} = {value} um is negative")
@@ -54,44 +48,9 @@ def check_kind(kind):
         raise ValueError(f"device kind {kind!r} is not one of {', '.join(KINDS)}")
 
 
-def floor_grid(value):
-    return (value // GRID) * GRID
-
-
-class Drawing:
-    """A gdstk cell written in integer nm."""
-
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
-                                      layer=layer[0], datatype=layer[1]))
-
-    def label(self, layer, text, x, y):
-        pin = layers.LABEL_OF[layer]
-        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=pin[0], texttype=pin[1]))
-
-    def cuts(self, layer, low, high, across, size, pitch, margin, vertical=False):
-        """A line of square cuts between low and high, each at least margin inside.
-
-        The line runs along x at y = across, or along y at x = across when
-        vertical.  Returns the span of the cuts.
-        """
-        count = (high - low - 2 * margin - size) // pitch + 1
-        if count < 1:
-            raise ValueError(f"no room for a {layer} cut in {(high - low) / 1000} um")
-        span = (count - 1) * pitch + size
-        start = low + floor_grid((high - low - span) // 2)
-        for index in range(count):
-            along = start + index * pitch
-            if vertical:
-                self.rect(layer, across, along, across + size, along + size)
-            else:
-                self.rect(layer, along, across, along + size, across + size)
-        return start, start + span
+def check_body(body):
+    if body not in BODIES:
+        raise ValueError(f"body {body!r} is not one of {', '.join(BODIES)}")
 
 
 @dataclass
@@ -143,14 +102,23 @@ def side_levels(width):
     return {"gate": gate, "drain": drain, "source": source, "edge": source + BUS}
 
 
-def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_gate=False):
+def row_length(units, length, dummies=True):
+    """x extent in nm of a row of two-finger units of this finger length."""
+    gates = 2 * units + (2 if dummies else 0)
+    return gates * (length + STRIP) + STRIP
+
+
+def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_gate=False,
+             x0=0, links=None):
     """Draw one row of gates with its contacts, straps and buses.
 
     Gates of letter A are contacted above the row and their drains run to the
     upper drain bus; letter B uses the lower side.  Both source buses span the
-    whole row.  With common_gate, every gate is contacted above on one bus
-    that ends at the left pad, and both dummies are contacted below.  Returns
-    the Row, whose top and bottom hold the bus levels.
+    row from link to link.  With common_gate, every gate is contacted above on
+    one bus that ends at the left pad, both dummies are contacted below and
+    the drain bus of A ends at the last drain of A.  The row starts at x0, and
+    links (left, right) moves its link points out to those of a longer row.
+    Returns the Row, whose top and bottom hold the bus levels.
     """
     check_kind(kind)
     width, length = nm(width_um), nm(length_um)
@@ -158,21 +126,23 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_ga
     row = Row(kind, width, length, letters, dummies, y0)
     pitch = row.pitch
     for index, net in enumerate(strips):
-        row.strip_x.append(index * pitch)
+        row.strip_x.append(x0 + index * pitch)
         row.strip_net.append(net)
     for index, net in enumerate(gates):
-        row.gate_x.append(index * pitch + STRIP)
+        row.gate_x.append(x0 + index * pitch + STRIP)
         row.gate_net.append(net)
-    right = len(gates) * pitch + STRIP
+    right = x0 + row_length(len(letters), length, dummies)
     row.right = right
+    left_link, right_link = links or (x0 - DRAIN_LINK_X, right + DRAIN_LINK_X)
+    row.links = (left_link, right_link)
 
-    drawing.rect(layers.DIFF, 0, y0, right, y0 + width)
+    drawing.rect(layers.DIFF, x0, y0, right, y0 + width)
     enclosure = nm(rules.NSD_ENCLOSURE)
     implant = layers.NSDM if kind == "nfet" else layers.PSDM
-    drawing.rect(implant, -enclosure, y0 - enclosure, right + enclosure, y0 + width + enclosure)
+    drawing.rect(implant, x0 - enclosure, y0 - enclosure, right + enclosure, y0 + width + enclosure)
     if kind == "nfet":
         margin = nm(rules.HVNTM_3)
-        drawing.rect(layers.HVNTM, -margin, y0 - margin, right + margin, y0 + width + margin)
+        drawing.rect(layers.HVNTM, x0 - margin, y0 - margin, right + margin, y0 + width + margin)
 
     # source and drain strips
     cut_margin = nm(rules.LICON_5C)
@@ -193,6 +163,7 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_ga
     # gates, contacted above (A, right dummy) or below (B, left dummy)
     over = nm(rules.LICON_8A)
     endcap = nm(rules.POLY_8)
+    centres = [x + half(length) for x in row.gate_x]
     sides = []
     for index, (x, net) in enumerate(zip(row.gate_x, row.gate_net)):
         if net == "dummy":
@@ -200,8 +171,7 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_ga
         else:
             above = net == "A" or common_gate
         sides.append(above)
-        centre = x + length // 2
-        cut_x = centre - CUT // 2
+        cut_x = centres[index] - CUT // 2
         if above:
             cut_y = upper["gate"]
             drawing.rect(layers.POLY, x, y0 - endcap, x + length, cut_y + CUT + over)
@@ -212,37 +182,36 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_ga
 
     npc = nm(rules.NPC_ENCLOSURE)
     for above in (True, False):
-        centres = [x + length // 2 for x, side in zip(row.gate_x, sides) if side == above]
-        if not centres:
+        placed = [centre for centre, side in zip(centres, sides) if side == above]
+        if not placed:
             continue
         cut_y = upper["gate"] if above else lower["gate"] - CUT
-        drawing.rect(layers.NPC, min(centres) - CUT // 2 - npc, cut_y - npc,
-                     max(centres) + CUT // 2 + npc, cut_y + CUT + npc)
+        drawing.rect(layers.NPC, min(placed) - CUT // 2 - npc, cut_y - npc,
+                     max(placed) + CUT // 2 + npc, cut_y + CUT + npc)
 
     # dummy gates tie to the outer source strip
     if dummies:
         for index, strip in ((0, 0), (len(gates) - 1, len(strips) - 1)):
             above = sides[index]
             cut_y = upper["gate"] if above else lower["gate"] - CUT
-            gate_centre = row.gate_x[index] + length // 2
             strip_centre = row.strip_x[strip] + STRIP // 2
-            x0 = min(gate_centre, strip_centre) - CUT // 2 - li_extra
-            x1 = max(gate_centre, strip_centre) + CUT // 2 + li_extra
-            drawing.rect(layers.LI, x0, cut_y, x1, cut_y + CUT)
+            x_low = min(centres[index], strip_centre) - CUT // 2 - li_extra
+            x_high = max(centres[index], strip_centre) + CUT // 2 + li_extra
+            drawing.rect(layers.LI, x_low, cut_y, x_high, cut_y + CUT)
             drawing.rect(layers.MCON, strip_centre - CUT // 2, cut_y, strip_centre + CUT // 2, cut_y + CUT)
 
     # gate buses on li1, out to a pad left (A) or right (B) of the row
     pads = {}
     buses = (("AB", True),) if common_gate else (("A", True), ("B", False))
     for letter, above in buses:
-        centres = [x + length // 2 for x, net in zip(row.gate_x, row.gate_net) if net in letter]
-        if not centres:
+        placed = [centre for centre, net in zip(centres, row.gate_net) if net in letter]
+        if not placed:
             continue
         cut_y = upper["gate"] if above else lower["gate"] - CUT
-        pad = -GATE_PAD_X if above else right + GATE_PAD_X
-        x0 = min(centres + [pad]) - CUT // 2 - li_extra
-        x1 = max(centres + [pad]) + CUT // 2 + li_extra
-        drawing.rect(layers.LI, x0, cut_y, x1, cut_y + CUT)
+        pad = left_link + DRAIN_LINK_X - GATE_PAD_X if above else right_link - DRAIN_LINK_X + GATE_PAD_X
+        x_low = min(placed + [pad]) - CUT // 2 - li_extra
+        x_high = max(placed + [pad]) + CUT // 2 + li_extra
+        drawing.rect(layers.LI, x_low, cut_y, x_high, cut_y + CUT)
         drawing.rect(layers.MCON, pad - CUT // 2, cut_y, pad + CUT // 2, cut_y + CUT)
         pads[letter[0]] = (pad, cut_y + CUT // 2)
     row.top["pad"] = pads.get("A")
@@ -267,21 +236,19 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_ga
         for level in levels:
             drawing.rect(layers.VIA, centre - VIA // 2, level - VIA // 2, centre + VIA // 2, level + VIA // 2)
 
-    # met2 buses; each drain bus runs from its link to the far end of the row
+    # met2 buses, each drain bus from its link to the far end of the row
     bus_end = VIA // 2 + nm(rules.M2_5)
-    left_link, right_link = -DRAIN_LINK_X, right + DRAIN_LINK_X
-    row.links = (left_link, right_link)
-    buses = [(upper["source"], left_link, right_link), (lower["source"] - BUS, left_link, right_link)]
+    left_end, right_end = left_link - bus_end, right_link + bus_end
+    buses = [(upper["source"], left_end, right_end), (lower["source"] - BUS, left_end, right_end)]
     if "A" in letters:
-        buses.append((upper["drain"], left_link, right))
+        last = right
+        if common_gate:
+            last = max(x for x, net in zip(row.strip_x, row.strip_net) if net == "dA") + STRIP // 2 + bus_end
+        buses.append((upper["drain"], left_end, last))
     if "B" in letters:
-        buses.append((lower["drain"] - BUS, 0, right_link))
-    for level, x0, x1 in buses:
-        if x0 < 0:
-            x0 -= bus_end
-        if x1 > right:
-            x1 += bus_end
-        drawing.rect(layers.MET2, x0, level, x1, level + BUS)
+        buses.append((lower["drain"] - BUS, x0, right_end))
+    for level, x_low, x_high in buses:
+        drawing.rect(layers.MET2, x_low, level, x_high, level + BUS)
     return row
 
 
@@ -318,50 +285,109 @@ def draw_tap_strip(drawing, kind, x0, x1, y0):
     return cut_y + CUT // 2
 
 
-def draw_body(drawing, kind, left, right, bottom, top):
-    """Tap strips above and below the rows, met1 links at both ends, wells and markers.
+def tap_reach(body):
+    """Outer bus edge to the centre line of the body tap's contacts, in nm."""
+    return TAP_GAP + (TAP if body == "strips" else RING) // 2
 
-    left, right, bottom and top bound the rows' diffusion and buses.  Returns
-    the point where the body port is labelled.
+
+def latch_up_distance(spans, top, bottom):
+    """Greatest distance in nm from a point of the diffusion spans to the nearer tap line."""
+    middle = (top + bottom) / 2
+    worst = 0
+    for low, high in spans:
+        if low <= middle <= high:
+            distance = (top - bottom) / 2
+        elif high < middle:
+            distance = high - bottom
+        else:
+            distance = top - low
+        worst = max(worst, distance)
+    return worst
+
+
+def widest_finger(rows=1, body="strips"):
+    """The widest finger in um that a stack of rows takes within the latch-up distance.
+
+    The body taps lie above the top row and below the bottom row, so the
+    diffusion farthest from both is in the middle of the stack.
     """
+    check_body(body)
+    if not isinstance(rows, int) or rows < 1:
+        raise ValueError(f"rows = {rows!r} must be a whole number of 1 or more")
+    edge = side_levels(0)["edge"]
+    reach = edge + tap_reach(body)
+    gap = 2 * edge - BUS                   # between the diffusion of neighbouring rows
+    shared = rows - 1 if rows % 2 else rows - 2
+    return floor_grid((2 * LATCH_UP - 2 * reach - shared * gap) // rows) / 1000
+
+
+def draw_body(drawing, kind, rows, left, right, bottom, top, body="strips"):
+    """Body taps above and below the rows, closed at both ends, with wells and markers.
+
+    With body "strips" these are two tap strips joined by met1 links, and with
+    "ring" a guard ring of the kind that suits the device sits in their place.
+    left, right, bottom and top bound the rows' links and buses.  A row whose
+    diffusion lies beyond the latch-up distance of both taps is refused.
+    Returns the point where the body port is labelled.
+    """
+    check_body(body)
+    upper_tap = top + TAP_GAP
+    lower_tap = bottom - TAP_GAP
+    reach = tap_reach(body) - TAP_GAP
+    spans = [(row.y, row.y + row.width) for row in rows]
+    distance = latch_up_distance(spans, upper_tap + reach, lower_tap - reach)
+    if distance > LATCH_UP:
+        widths = ", ".join(sorted({f"{row.width / 1000:g}" for row in rows}))
+        stack = "1 row" if len(rows) == 1 else f"{len(rows)} stacked rows"
+        raise ValueError(f"width = {widths} um leaves diffusion {distance / 1000:g} um from the "
+                         f"body taps of {stack}, over the latch-up distance of {rules.LU_2:g} um "
+                         f"(LU.2, LU.3)")
+
+    if body == "ring":
+        inner = (left - BODY_LINK_X, lower_tap, right + BODY_LINK_X, upper_tap)
+        draw_ring(drawing, RING_KIND[kind], *inner)
+        return ((inner[0] + inner[2]) // 2, upper_tap + RING // 2)
+
     x0 = left - BODY_LINK_X - BODY_LINK
     x1 = right + BODY_LINK_X + BODY_LINK
-    upper_tap = top + 400
-    lower_tap = bottom - 400 - TAP
     y_top = draw_tap_strip(drawing, kind, x0, x1, upper_tap)
-    y_bottom = draw_tap_strip(drawing, kind, x0, x1, lower_tap)
+    y_bottom = draw_tap_strip(drawing, kind, x0, x1, lower_tap - TAP)
     for x in (x0, x1 - BODY_LINK):
         drawing.rect(layers.MET1, x, y_bottom, x + BODY_LINK, y_top)
     if kind == "pfet":
         well = nm(rules.DIFFTAP_19)
-        box = (x0 - well, lower_tap - well, x1 + well, upper_tap + TAP + well)
+        box = (x0 - well, lower_tap - TAP - well, x1 + well, upper_tap + TAP + well)
         drawing.rect(layers.NWELL, *box)
         drawing.rect(layers.HVI, *box)
     else:
         margin = nm(rules.HVI_ENCLOSURE)
-        drawing.rect(layers.HVI, x0 - margin, lower_tap - margin, x1 + margin, upper_tap + TAP + margin)
+        drawing.rect(layers.HVI, x0 - margin, lower_tap - TAP - margin, x1 + margin, upper_tap + TAP + margin)
     return ((x0 + x1) // 2, y_top)
 
 
-def unit_device(name, kind, width, length, fingers):
+def unit_device(name, kind, width, length, fingers, body="strips"):
     """A multi-finger device with ports d, g, s and b.
 
     width and length are per finger in um; fingers must be even, because the
     device is drawn as source-drain-source units that share their sources.
+    body is "strips" for its own tap strips or "ring" for a guard ring in
+    their place.
     """
     check_kind(kind)
+    check_body(body)
     check_size("width", width, rules.MIN_W_G5V0D10V5)
     check_size("length", length, rules.MIN_L_G5V0D10V5, rules.MAX_L_MODEL)
-    if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
         raise ValueError(f"fingers = {fingers!r} must be an even whole number of 2 or more")
     drawing = Drawing(name)
     row = draw_row(drawing, kind, width, length, "A" * (fingers // 2), False, 0)
     left, right = row.links
-    body = draw_body(drawing, kind, left, right, row.bottom["source"] - BUS, row.top["source"] + BUS)
+    label = draw_body(drawing, kind, [row], left, right, row.bottom["source"] - BUS,
+                      row.top["source"] + BUS, body)
     pad_x, pad_y = row.top["pad"]
     draw_pad(drawing, pad_x, pad_y)
     drawing.label(layers.MET1, "g", pad_x, pad_y)
     drawing.label(layers.MET2, "d", left, row.top["drain"] + BUS // 2)
     drawing.label(layers.MET2, "s", row.right // 2, row.top["source"] + BUS // 2)
-    drawing.label(layers.MET1, "b", *body)
+    drawing.label(layers.MET1, "b", *label)
     return drawing.cell

@@ -1,7 +1,7 @@
 """Closed guard rings: a p-tap ring, or an n-tap ring in n-well."""
 
 from .. import layers, rules
-from .device import CUT, CUT_PITCH, MCON_PITCH, Drawing, nm
+from .drawing import CUT, CUT_PITCH, MCON_PITCH, Drawing, floor_grid, nm
 
 KINDS = ("ptap", "nwell")
 RING = nm(rules.LICON_1 + 2 * rules.LICON_7)        # tap width
@@ -65,8 +65,11 @@ def draw_ring(drawing, kind, x0, y0, x1, y1):
 def guarded(name, kind, inner, body="b"):
     """The cell inner, copied flat, inside a ring tied to its body port.
 
-    The ring is joined on met1 to the body port's met1 at the left and right
-    ends, at the height of the body label, and labelled with the body port.
+    This is the ring around a cell that keeps its own body taps, such as one
+    built of several primitives.  A primitive drawn with body "ring" has its
+    ring in place of its strips instead.  The ring is joined on met1 to the
+    outermost met1 of the inner cell at mid height on the left and right, and
+    labelled with the body port.
     """
     check_ring_kind(kind)
     drawing = Drawing(name)
@@ -82,7 +85,7 @@ def guarded(name, kind, inner, body="b"):
     # jumpers from the ring to the outermost met1 of the inner cell, at mid height
     metal = [polygon.bounding_box() for polygon in inner.polygons
              if (polygon.layer, polygon.datatype) == layers.MET1]
-    middle = (y0 + y1) // 2
+    middle = floor_grid((y0 + y1) // 2)
     reach = [box for box in metal if nm(box[0][1]) <= middle - JUMPER and nm(box[1][1]) >= middle + JUMPER]
     if not reach:
         raise ValueError(f"{inner.name} has no met1 across its middle for the ring to join")

@@ -1,8 +1,9 @@
 """Matched pairs: one interdigitated row, or two rows in common centroid."""
 
 from .. import layers, rules
-from .device import (BUS, Drawing, check_kind, check_size, draw_body, draw_link, draw_pad,
+from .device import (BUS, check_body, check_kind, check_size, draw_body, draw_link, draw_pad,
                      draw_row)
+from .drawing import Drawing
 
 STYLES = ("interdigitated", "centroid")
 
@@ -22,14 +23,16 @@ def check_units(units, style):
         raise ValueError(f"units = {units!r} must be a whole multiple of {step} for a {style} pair")
 
 
-def pair(name, kind, width, length, units, style):
+def pair(name, kind, width, length, units, style, body="strips"):
     """A pair with ports da, db, ga, gb, s and b.
 
     Each device has units source-drain-source units of two fingers, each
     finger width by length um.  The rows carry a dummy gate at both ends,
-    tied to the source.
+    tied to the source.  body is "strips" for the cell's own tap strips or
+    "ring" for a guard ring in their place.
     """
     check_kind(kind)
+    check_body(body)
     if style not in STYLES:
         raise ValueError(f"pair style {style!r} is not one of {', '.join(STYLES)}")
     check_size("width", width, rules.MIN_W_G5V0D10V5)
@@ -59,12 +62,12 @@ def pair(name, kind, width, length, units, style):
         for side in ("top", "bottom"):
             draw_pad(drawing, *getattr(row, side)["pad"])
 
-    body = draw_body(drawing, kind, left, right, last.bottom["source"] - BUS,
-                     first.top["source"] + BUS)
+    label = draw_body(drawing, kind, rows, left, right, last.bottom["source"] - BUS,
+                      first.top["source"] + BUS, body)
     drawing.label(layers.MET2, "da", left, first.top["drain"] + BUS // 2)
     drawing.label(layers.MET2, "db", right, first.bottom["drain"] - BUS // 2)
     drawing.label(layers.MET1, "ga", *first.top["pad"])
     drawing.label(layers.MET1, "gb", *first.bottom["pad"])
     drawing.label(layers.MET2, "s", first.right // 2, first.top["source"] + BUS // 2)
-    drawing.label(layers.MET1, "b", *body)
+    drawing.label(layers.MET1, "b", *label)
     return drawing.cell
