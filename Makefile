@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CONFIGS := $(filter signoff/primitives.toml,$(CONFIGS)) $(filter-out signoff/primitives.toml,$(CONFIGS))
 
-.PHONY: all venv build gmid pytest ring-check ring-check-built signoff signoff-configs test pending clean
+.PHONY: all venv build pictures gmid pytest ring-check ring-check-built signoff signoff-configs test pending clean
 
 all: build
 
@@ -29,6 +29,13 @@ $(VENV)/.installed: pyproject.toml
 # layouts
 build: venv
 	$(PYTHON) -m receivercells.build
+
+# pictures of the layouts for the reference manual, from a fresh build so that no picture
+# of a cell that has left the library survives
+pictures: venv
+	rm -rf build/gds doc/pictures
+	$(PYTHON) -m receivercells.build
+	$(PYTHON) -m receivercells.pictures --out doc/pictures build/gds/*.gds
 
 # gm/ID tables of both devices at every corner and temperature
 gmid: venv

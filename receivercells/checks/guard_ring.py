@@ -1,15 +1,14 @@
 """Prove that a guard ring cell is closed, contacted, strapped, of its kind and tied."""
 
 import argparse
-import pathlib
 import sys
 
 import klayout.db as db
 
 from .. import layers, rules
+from ..stream import Unreadable, check_stream
 
 KINDS = ("ptap", "nwell")
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # The generator centres the cuts of each side, so the gap at a corner can reach
 # the rule spacing plus half a pitch. Each cut is grown by half that gap plus
@@ -21,22 +20,9 @@ GROW = {
 }
 
 
-class Unreadable(Exception):
-    pass
-
-
 def read_top(path):
     """The flattened top cell of a GDS file, as (layout, cell)."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise Unreadable("file not found")
-    try:
-        with path.open("rb") as stream:
-            header = stream.read(4)
-    except OSError as error:
-        raise Unreadable(f"cannot open ({error.strerror})") from None
-    if header != GDS_HEADER:
-        raise Unreadable("not a GDS stream")
+    check_stream(path)
     layout = db.Layout()
     try:
         layout.read(str(path))
