@@ -7,15 +7,14 @@ the plan and what in this repository covers the fault now. Where the cover is
 not built yet, the row of signoff/pending that stands for it is named. Rows 10
 and 11 come from a second pass over the plan, made by reading alone with
 nothing simulated. Both faults hold for the plan as written, and neither fix is
-built yet.
+built yet. Row 12 comes from the review of the plan for the block, made after
+the primitives were built.
 
-No row of the table concerns the guard rings, but one planted fault does.
-RC extraction cannot see a missing ring segment, so the fault
+RC extraction cannot see a missing ring segment, so the planted fault
 cut_ring_segment (tests/faults/cut_ring_segment.patch), which drops the left
 side of every ring loop, is judged by the ring check. ``make
-ring-check-built`` caught it by printing "no closed tap loop encloses the 18
-gates" in run "signoff run signoff/primitives.toml --only faults,
-2026-12-23".
+ring-check-built`` caught it by printing "no closed tap loop encloses" in run
+"signoff run signoff/primitives.toml, 2026-12-23".
 
 Faults
 ------
@@ -112,12 +111,13 @@ Faults
        both devices of every pair and sums their perimeter and area from the
        drawn geometry. The pair bench (benches/pair.sp with
        receivercells/measure/pair.py) is judged by spec row
-       pair_drain_imbalance, worst 0.0743 percent at ff_0C_2v8 against 5
-       percent in run "signoff run signoff/primitives.toml, 2026-12-23". The
-       planted fault tests/faults/single_finger_abba.patch (``[[fault]]``
+       pair_drain_imbalance, worst 0.1148 percent
+       (pair_interdigitated_odd_grid at ff_0C_2v8) against 5 percent in run
+       "signoff run signoff/primitives.toml, 2026-12-23". The planted fault
+       tests/faults/single_finger_abba.patch (``[[fault]]``
        single_finger_abba in signoff/primitives.toml) was caught by
-       spec:pair_drain_imbalance at 59.9 percent (ss_0C_2v0) in run "signoff
-       run signoff/primitives.toml --only faults, 2026-12-23".
+       spec:pair_drain_imbalance at 59.9 percent (ss_0C_2v0) in the same
+       run.
    * - 6
      - Offset margin. At the 4 mV limit a +3 sigma part sees 3 mV of
        overdrive for 5.3 us a cycle and never detects a 1, and a -3 sigma part
@@ -139,20 +139,20 @@ Faults
        capacitor row compares the extracted value with the requested one.
      - Covered. The mirror bench (benches/mirror.sp with
        receivercells/measure/mirror.py) holds each output at vdd/2, and spec
-       row mirror_ratio_error reads 1.586 percent worst (ss_85C_2v8) against
-       2 percent. The capacitor bench (benches/capacitor.sp with
-       receivercells/measure/capacitor.py) compares each extracted array with
-       the value requested in receivercells/library.py, and spec row
-       capacitor_value_error reads 0.612 percent worst against 2 percent.
-       Both figures are from run "signoff run signoff/primitives.toml,
-       2026-12-23". The planted fault tests/faults/short_mirror_unit.patch
-       (``[[fault]]`` short_mirror_unit, unit L cut from 8 um to 1 um in the
-       sizes and netlists) was caught by spec:mirror_ratio_error at 8.47
-       percent (ff_85C_2v8). The planted fault
-       tests/faults/short_mim_unit.patch (``[[fault]]`` short_mim_unit, every
-       unit 5 percent short in y, with the netlists following) was caught by
-       spec:capacitor_value_error at 4.48 percent. Both catches are from run
-       "signoff run signoff/primitives.toml --only faults, 2026-12-23".
+       row mirror_ratio_error reads 1.723 percent worst (mirror_load at
+       ss_85C_2v8) against 2 percent. The capacitor bench
+       (benches/capacitor.sp with receivercells/measure/capacitor.py)
+       compares each extracted array with the value requested in
+       receivercells/library.py, and spec row capacitor_value_error reads
+       0.612 percent worst against 2 percent. The planted fault
+       tests/faults/short_mirror_unit.patch (``[[fault]]`` short_mirror_unit,
+       unit L cut to 1 um in the sizes and netlists) was caught by
+       spec:mirror_ratio_error at 9.06 percent (ff_85C_2v8). The planted
+       fault tests/faults/short_mim_unit.patch (``[[fault]]`` short_mim_unit,
+       every unit 5 percent short in y, with the netlists following) was
+       caught by spec:capacitor_value_error at 4.48 percent. All figures and
+       catches are from run "signoff run signoff/primitives.toml,
+       2026-12-23".
    * - 8
      - The weak-mirror fault could not be planted. With I1 one unit of the
        shared mirror, no edit weakens I1 alone, and a unit L ten times longer
@@ -192,6 +192,33 @@ Faults
        hysteresis budgets. A long-form mismatch run of tran at ss, 2.8 V is
        held to bit_hold.
      - Not built yet. Pending row ``receivercells:study:i1_mismatch``.
+   * - 12
+     - A ring as the only body tie breaks Magic's latch-up rules LU.2 and
+       LU.3 (diffusion within about 15 um of a contacted tap), which the
+       kit's KLayout deck does not check. An input pair of 160 um a side drawn
+       as 40 um fingers in one row puts the row's centre 21.6 um from the
+       nearest ring contact.
+     - blocks DRC of the comparator
+     - The ring replaces a cell's own body strips only where it sits in their
+       place, and every diffusion stays within the latch-up distance of a
+       contacted tap of its own well. Wide or stacked rows keep their own
+       strips.
+     - Covered for the primitives. With ``body="ring"`` the ring of a unit
+       device, pair or mirror sits where its strips were, and ``guarded``
+       keeps the strips of a cell built of several primitives.
+       ``draw_body`` in receivercells/primitives/device.py refuses a finger
+       beyond the latch-up distance of the taps above and below its rows
+       (25.55 um for one row in a ring, 12.775 um for two), held by
+       tests/test_pair.py::test_widest_finger_is_the_latch_up_limit and
+       tests/test_device.py::test_unit_device_widest_finger, and a mirror is
+       folded into no more rows than the distance allows. The signed-off
+       cells ring_ptap_widest and ring_nwell_widest are pairs at the widest
+       finger in a row long enough that the ends of the ring do not reach its
+       middle, and passed Magic's full rules in run "signoff run
+       signoff/primitives.toml, 2026-12-23". A probe of the same pair with
+       the check switched off failed LU.2 and LU.3 at 25.7 um (see the
+       primitives reference, Body). The comparator's ring waits for its
+       layout (pending row ``ask_demodulator:spec:*``).
 
 Hand figures of rows 10 and 11
 ------------------------------
@@ -238,3 +265,70 @@ of 4.2 um by 4 um has a threshold mismatch of 2.4 mV sigma, about 5 percent of
 I1 at a gm/ID near 20. A part 2 sigma low falls in about 486 us and holds the
 0 for about 978 us. The mismatch coefficient of 10 mV um behind the 2.4 mV is
 an assumption of the second pass, not a figure of this kit.
+
+Repairs of the primitives
+-------------------------
+
+The first review of the released primitives, made by drawing them at other
+sizes and by reading, found eight faults outside the plan's review. Each was
+mended in the generator or file that caused it, and no limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 35 32 30
+
+   * - #
+     - Fault
+     - Repair
+     - Covered by
+   * - R1
+     - A finger of an odd number of 5 nm steps put its gate contact and the
+       jumpers of ``guarded`` 2.5 nm off the grid (x.1b in the kit's KLayout
+       deck, 8 of 16 such cells).
+     - Centred offsets are rounded down to the grid, and the drawing class
+       refuses an off-grid vertex.
+     - tests/test_grid.py, and five signed-off cells at such sizes
+       (unit_odd_grid, pair_interdigitated_odd_grid, pair_centroid_odd_grid,
+       mirror_odd_grid, ring_ptap_odd_grid)
+   * - R2
+     - The 1:1 mirrors put the reference 16.58 um from the output.
+     - The reference lies on the centroid of the outputs at every ratio, with
+       half-width units for an odd ratio.
+     - tests/test_mirror.py::test_reference_on_the_output_centroid (ratios 1
+       to 12, from the drawn gates)
+   * - R3
+     - mirror_large was 371 um by 7 um, with its gate on one li1 strip of
+       356 um.
+     - Mirrors fold into rows that share their source buses, at most 4 times
+       as long as high, and the reference's drain bus ends at the reference.
+     - tests/test_mirror.py::test_library_mirror_is_folded and
+       ::test_reference_drain_bus_ends_at_the_reference (mirror_large is
+       105.54 um by 27.17 um)
+   * - R4
+     - A ring was drawn outside the pair's own strips (+52 percent area on
+       ring_nwell_small).
+     - The ring replaces the strips, and row 12 above holds the latch-up
+       distance.
+     - tests/test_guard_ring.py::test_ring_is_the_only_body_tap, the ring
+       check and DRC on every ring cell (ring_nwell_small is 3.8 percent over
+       its bare pair)
+   * - R5
+     - The gm/ID lookup returned NaN for a NaN query and numpy's error for a
+       string.
+     - A query that is not a finite number raises ``BadQuery``.
+     - tests/test_gmid_lookup.py::test_curve_rejects_garbled_query and
+       ::test_table_rejects_garbled_query
+   * - R6
+     - No test held a negative offset in the comparison window, so
+       asin(abs(offset)) passed.
+     - Cases at -15 mV and just inside and past -A.
+     - tests/test_hand.py::test_negative_offset_windows, which fails on that
+       change
+   * - R7
+     - The README listed folders that were not there.
+     - It lists the folders the repository holds.
+     - the README, read against the tree
+   * - R8
+     - No picture of any primitive.
+     - ``make pictures`` renders every cell into doc/pictures.
+     - tests/test_pictures.py

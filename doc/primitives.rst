@@ -7,7 +7,10 @@ drawn by one row generator, which lays out multi-finger nfet_g5v0d10v5 or
 pfet_g5v0d10v5 devices with their diffusion, poly, contacts, local
 interconnect, metal, thick-oxide markers and implants. The pair and the mirror
 are rows of such devices, the capacitor is an array of cap_mim_m3_1 units, and
-the guard ring closes a contacted tap loop around another cell. The layer map
+the guard ring closes a contacted tap loop around the devices. Every shape is
+drawn in integer nm through one drawing class
+(receivercells/primitives/drawing.py), which refuses a vertex off the 5 nm
+grid. The layer map
 (receivercells/layers.py) and the drawing rules (receivercells/rules.py) are
 the project's own, taken from the kit's documented layer numbers and periphery
 rules, and each rule value is named after its rule (for example ``LICON_5C`` for
@@ -103,6 +106,12 @@ each error names the parameter and its value (for example
        the kit's model bins end
    * - grid
      - every width and length on the 5 nm grid
+   * - latch-up
+     - every diffusion within 15 um of the centre of a contacted tap of its
+       own well, which sets the widest finger of a stack of rows (see Body)
+   * - half width
+     - a mirror of odd ratio halves its finger width, so the width must be an
+       even number of 5 nm steps and the half at least 0.42 um
    * - fingers
      - an even whole number of 2 or more
    * - units
@@ -111,16 +120,25 @@ each error names the parameter and its value (for example
      - a whole number of 1 or more (mirror)
    * - ring kind
      - ``ptap`` or ``nwell``
+   * - body
+     - ``strips`` or ``ring``
 
 The capacitor takes its value in pF and checks it as described under
 Capacitor.
+
+Every size that a generator accepts gives vertices on the 5 nm grid, also
+where a finger width or length is an odd number of 5 nm steps (for example
+1.455 um or 1.705 um). Where a shape is centred on such a length, as the gate
+contact of a finger is, its offset is rounded down to the grid, so the shape
+sits 2.5 nm left of or below the centre.
 
 Row
 ---
 
 ``draw_row(drawing, kind, width_um, length_um, letters, dummies, y0,
-common_gate=False)`` in receivercells/primitives/device.py draws one row and
-returns a ``Row`` record of its strip and gate positions and its bus levels.
+common_gate=False, x0=0, links=None)`` in receivercells/primitives/device.py
+draws one row and returns a ``Row`` record of its strip and gate positions and
+its bus levels.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +160,11 @@ returns a ``Row`` record of its strip and gate positions and its bus levels.
      - bottom edge of the diffusion
    * - common_gate
      - contacts every gate above the row on one bus (mirror)
+   * - x0
+     - left edge of the diffusion
+   * - links
+     - x of the left and right link points, where a shorter row in a stack
+       takes those of the longest
 
 Each letter is a unit of two fingers, drawn as source, drain, source, and
 neighbouring units share their source strip. The row is one diffusion
@@ -166,7 +189,8 @@ potential.
 
 With ``common_gate``, the gates of both letters are contacted above the row on
 one li1 bus that ends at the pad on the left, and both dummy gates are
-contacted below. The drains and their buses are drawn as in any other row.
+contacted below. The drain bus of A then ends at the last drain of A instead
+of the end of the row, because in a mirror it carries the reference alone.
 
 The diffusion is enclosed by nsdm (NMOS) or psdm (PMOS) by 0.125 um, and the
 NMOS diffusion also by hvntm by 0.185 um.
@@ -174,19 +198,78 @@ NMOS diffusion also by hvntm by 0.185 um.
 Body
 ----
 
-Every cell has a contacted tap strip above and below its rows, each with
-licon1, li1, mcon and met1, and a met1 link at both ends that joins the two
-strips. NMOS cells use p-taps (psdm) and are enclosed by hvi by 0.185 um.
-PMOS cells use n-taps (nsdm), and one n-well with hvi over it encloses the
-taps by 0.33 um. The body port b is not tied to the source inside the cell.
+Every cell carries its body taps above its top row and below its bottom row,
+0.4 um beyond the outer buses, in one of two forms chosen by ``body``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Body
+     - Taps
+   * - ``strips``
+     - two contacted tap strips 0.29 um wide, each with licon1, li1, mcon and
+       met1, joined by a met1 link at both ends
+   * - ``ring``
+     - a closed guard ring (see Guard ring) in place of the strips and links,
+       a p-tap ring for NMOS and an n-tap ring for PMOS
+
+NMOS cells use p-taps (psdm) and are enclosed by hvi by 0.185 um. PMOS cells
+use n-taps (nsdm), and one n-well with hvi over it encloses the taps by
+0.33 um. The body port b is not tied to the source inside the cell.
+
+Magic's latch-up rules LU.2 and LU.3 ask that every diffusion lie within
+15 um of the centre of a contacted tap of its own well, and the kit's KLayout
+deck has no such rule. Before it draws the taps, ``draw_body`` computes the
+greatest distance from any diffusion of the rows to the nearer tap line
+(``latch_up_distance``) and refuses a cell where it exceeds 15 um, with an
+error that names the width (for example ``width = 25.7 um leaves diffusion
+15.015 um from the body taps of 1 row, over the latch-up distance of 15 um
+(LU.2, LU.3)``). The diffusion edge lies 1.62 um inside the
+outer bus, and the tap contacts lie 0.545 um beyond it for strips and
+0.605 um for a ring, so the widest finger follows from the number of stacked
+rows (``widest_finger(rows, body)``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Stacked rows
+     - Widest finger, strips (um)
+     - Widest finger, ring (um)
+   * - 1 (unit device, interdigitated pair)
+     - 25.67
+     - 25.55
+   * - 2 (centroid pair)
+     - 12.835
+     - 12.775
+   * - 3
+     - 6.61
+     - 6.57
+   * - 4
+     - 4.955
+     - 4.925
+   * - 5
+     - 2.795
+     - 2.77
+
+The check counts the taps above and below the rows only. A ring also has taps
+at the ends of the rows, which Magic counts as well, so for a row shorter than
+about 30 um the check is stricter than Magic. A probe of long interdigitated
+pairs (twelve units of 1 um fingers) was run through signoff's DRC alone,
+with the check switched off. A ring passed at 25.55 um and failed LU.2 at
+25.7 um, and strips passed at 25.67 um and failed LU.2 at 25.8 um, so the
+limit agrees with Magic's rules on both sides. A PMOS pair in an n-tap ring
+failed LU.3 at 25.7 um. ring_ptap_widest and ring_nwell_widest hold the
+widest finger in every sign-off.
 
 Unit device
 -----------
 
-``unit_device(name, kind, width, length, fingers)`` draws one multi-finger
-device as a row of A units without dummies, with its body taps. The finger
-count must be even, because the device is drawn as source-drain-source units
-that share their sources.
+``unit_device(name, kind, width, length, fingers, body="strips")`` draws one
+multi-finger device as a row of A units without dummies, with its body taps.
+The finger count must be even, because the device is drawn as
+source-drain-source units that share their sources.
 
 .. list-table::
    :header-rows: 1
@@ -202,6 +285,8 @@ that share their sources.
      - finger width and length in um
    * - fingers
      - number of fingers, even
+   * - body
+     - ``strips`` or ``ring`` (see Body)
 
 .. list-table::
    :header-rows: 1
@@ -221,12 +306,16 @@ that share their sources.
      - source bus above the row
    * - b
      - met1
-     - upper tap strip
+     - upper tap strip, or the upper side of the ring
+
+.. figure:: pictures/unit_odd_grid.png
+
+   unit_odd_grid: four nfet_g5v0d10v5 fingers of 1.455 um by 1.705 um
 
 Pair
 ----
 
-``pair(name, kind, width, length, units, style)`` in
+``pair(name, kind, width, length, units, style, body="strips")`` in
 receivercells/primitives/pair.py draws two matched devices, A and B, each of
 ``units`` two-finger units of width by length um.
 
@@ -246,6 +335,8 @@ receivercells/primitives/pair.py draws two matched devices, A and B, each of
      - units per device, a multiple of 2 (interdigitated) or 4 (centroid)
    * - style
      - ``interdigitated`` or ``centroid``
+   * - body
+     - ``strips`` or ``ring`` (see Body)
 
 The interdigitated style is one row of ABBA repeated, for example ABBAABBA for
 four units a device. The centroid style is two rows, ABBA repeated over BAAB
@@ -256,6 +347,8 @@ gate pads of each letter by met1 links on their own side. Each row has a
 dummy gate at both ends tied to the source. Because each letter is a
 source-drain-source unit, both devices have the same number of drain strips
 with the same perimeter and area, and their drain buses have the same length.
+The centroid pair stacks two rows between its taps, so its widest finger is
+12.835 um with strips and 12.775 um with a ring.
 
 .. list-table::
    :header-rows: 1
@@ -281,14 +374,20 @@ with the same perimeter and area, and their drain buses have the same length.
      - common source and the dummy gates, upper source bus
    * - b
      - met1
-     - body, upper tap strip
+     - body, upper tap strip or ring
+
+.. figure:: pictures/pair_centroid_small.png
+
+   pair_centroid_small: pfet_g5v0d10v5, four units of two 2 um by 2 um fingers
+   a side, ABBA over BAAB
 
 Mirror
 ------
 
-``mirror(name, kind, width, length, ratio)`` in
-receivercells/primitives/mirror.py draws a 1:ratio current mirror in one row
-of two-finger units of width by length um.
+``mirror(name, kind, width, length, ratio, body="strips")`` in
+receivercells/primitives/mirror.py draws a 1:ratio current mirror of
+two-finger units of width by length um, with the reference on the centroid of
+the outputs.
 
 .. list-table::
    :header-rows: 1
@@ -304,16 +403,35 @@ of two-finger units of width by length um.
      - finger width and length in um
    * - ratio
      - number of output units for the one reference unit
+   * - body
+     - ``strips`` or ``ring`` (see Body)
 
-``mirror_letters(ratio)`` places the reference unit (A) in the middle of the
-output units (B), for example AB for a ratio of 1 and BBBABBB for 6. The row
-is drawn with ``common_gate``, so the gates of every unit are joined on one
-li1 bus contacted above the row, with the gate pad at its left end. Both dummy
-gates are contacted below and tied to the source. The reference drain bus
-comes down to the gate pad through a met1 link at the left end of the row,
-with a via to met2 at the drain end only (``draw_link`` with
-``vias=(True, False)``), which makes the reference diode-connected. The body
-taps are drawn as in every cell.
+For an even ratio the reference is one unit and the output ratio units. For
+an odd ratio no output unit is left for the reference to sit between, so every
+unit is split into two units of half the finger width, and the reference is
+two half units and the output 2 ratio half units. The devices keep their total
+width and length. ``mirror_letters(ratio)`` writes the units as one palindrome
+with the reference (A) at its centre, for example BAB for a ratio of 2, BAAB
+for 1 and BBBABBB for 6.
+
+The palindrome is cut in reading order into rows whose unit counts are equal
+in rows that mirror each other about the middle (``row_lengths`` and
+``fold``), and every row is centred on the longest. Each unit then faces a
+unit of its own letter through the centre of the array, so the centroids of
+the reference and of the outputs coincide in both directions, and the
+reference lies in the middle row or, for an even number of rows, in the two
+middle rows. Of the folds whose rows keep their diffusion within the latch-up
+distance, the generator takes the one of least area whose length is at most 4
+times its height, or the one of least length to height where none is.
+
+Every row is drawn with ``common_gate`` and a dummy gate at both ends, tied to
+the source, and the rows share their source buses as in the centroid pair.
+The gate pads of the rows are joined by a met1 link at the left. The drain
+buses of the reference end at the reference, are joined by a met1 link at
+the left end, and the lowest comes down to its gate pad with a via to met2 at
+the drain end only (``draw_link`` with ``vias=(True, False)``), which makes the
+reference diode-connected. The output drain buses are joined by a met1 link at
+the right end.
 
 .. list-table::
    :header-rows: 1
@@ -324,22 +442,30 @@ taps are drawn as in every cell.
      - Placement
    * - in
      - met2
-     - reference drain and common gate, left end of the upper drain bus
+     - reference drain and common gate, left end of the upper drain bus of the
+       first reference row
    * - out
      - met2
-     - drain of the output units, right end of the lower drain bus
+     - drain of the output units, right end of the lower drain bus of the
+       first output row
    * - s
      - met2
-     - common source and the dummy gates, upper source bus
+     - common source and the dummy gates, upper source bus of the top row
    * - b
      - met1
-     - body, upper tap strip
+     - body, upper tap strip or ring
 
-Every library mirror has units of two 2.1 um by 8 um fingers, so a unit is
-4.2 um wide, the width the plan asks of I1. The length was read from a
-schematic-level sweep on the kit's models, with each unit written finger by
-finger. The table gives the ratio error with the output drain at vdd/2, worst
-of the 12 locked corners, against the limit of 2 percent.
+.. figure:: pictures/mirror_large.png
+
+   mirror_large: 1:20 of nfet_g5v0d10v5 units of two 2.1 um by 8 um fingers
+   in five rows, the reference in the middle of the middle row
+
+The NMOS library mirrors have units of two 2.1 um by 8 um fingers, so a unit
+is 4.2 um wide, the width the plan asks of I1. The unit length was read from a
+schematic-level sweep on the kit's models of full-width units, with each unit
+written finger by finger. The table gives the ratio error with the output
+drain at vdd/2, worst of the 12 locked corners, against the limit of 2
+percent.
 
 .. list-table::
    :header-rows: 1
@@ -361,9 +487,15 @@ of the 12 locked corners, against the limit of 2 percent.
      - 0.98
      - 1.59
 
-At 8 um the NMOS error is under 1 percent, and the PMOS error changes little
-above 4 um. On the extracted layouts the worst error of the four mirrors is
-1.586 percent at ss_85C_2v8 (spec row mirror_ratio_error, run "signoff run
+The 1:1 mirrors are drawn of half-width units of 1.05 um. For the PMOS load
+those read higher in the same sweep ("signoff sim signoff/primitives.toml
+mirror --schematic", worst at ss_85C_2v8): 1.956 percent at 8 um, 1.723 percent
+at 10 um and 1.545 percent at 12 um. mirror_load therefore has a unit length
+of 10 um. mirror_small, the NMOS copy, stays under 1 percent at 8 um.
+
+On the extracted layouts the worst error of the four mirrors is 1.723 percent
+(mirror_load at ss_85C_2v8), and the NMOS mirrors read 0.98 percent to 0.99
+percent at their worst corner (spec row mirror_ratio_error, run "signoff run
 signoff/primitives.toml, 2026-12-23"). The testbench (benches/mirror.sp)
 feeds the corner's ibias into each input and holds each output at vdd/2, and
 receivercells/measure/mirror.py reports the worst mirror.
@@ -409,6 +541,10 @@ A request that is not a positive number, or that is under the smallest unit
      - met3
      - bottom plate sheet, left of the units
 
+.. figure:: pictures/capacitor_large.png
+
+   capacitor_large: six cap_mim_m3_1 units of 28.705 um in two rows of three
+
 On the extracted arrays the worst value error against the request is
 0.612 percent at the tt corners (spec row capacitor_value_error). The spec
 row is judged at tt only, because the kit's MiM corners move the value by 11.5
@@ -426,8 +562,20 @@ Guard ring
 ``draw_ring(drawing, kind, x0, y0, x1, y1)`` in
 receivercells/primitives/guard_ring.py draws a closed, contacted tap ring
 whose inner edge is the box x0, y0, x1, y1 (in nm) and returns the outer box
-of its well and markers. ``guarded(name, kind, inner, body="b")`` copies the
-cell inner flat and draws a ring around it.
+of its well and markers. A ring is placed in one of two ways.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Call
+     - Ring
+   * - ``body="ring"`` on a unit device, pair or mirror
+     - in place of the cell's own body strips and links, 0.4 um beyond the
+       outer buses and 1.4 um beyond the drain links, and the only body tie
+   * - ``guarded(name, kind, inner, body="b")``
+     - around a cell that keeps its own body taps, such as one built of
+       several primitives
 
 .. list-table::
    :header-rows: 1
@@ -446,15 +594,22 @@ cell inner flat and draws a ring around it.
 The tap loop is 0.41 um wide, which leaves 0.12 um of tap on both sides of a
 licon (licon.7). li1 and met1 loops 0.33 um wide run on its centre line, and
 licon and mcon are placed along every side. The implant encloses the tap by
-0.125 um on both edges.
+0.125 um on both edges. A ring in place of the strips carries the body label
+at the middle of its upper side, and its distance to the rows is judged by
+the latch-up check (see Body).
 
-``guarded`` places the ring 0.8 um outside the bounding box of the inner cell,
-which keeps the implant of the ring at least 0.38 um (psdm.1 and nsdm.1) from
-the implants of the inner cell's own taps. On the left and right, a met1
-jumper at mid height joins the ring to the outermost met1 of the inner cell
-that crosses its middle, which is the body link. A cell without such met1
-raises an error. The ring is labelled with the body port at the middle of its
-upper side, and the ports of the inner cell are kept.
+``guarded`` copies the cell inner flat and places the ring 0.8 um outside its
+bounding box, which keeps the implant of the ring at least 0.38 um (psdm.1
+and nsdm.1) from the implants of the inner cell's own taps. On the left and
+right, a met1 jumper at mid height joins the ring to the outermost met1 of the
+inner cell that crosses its middle, which is the body link. A cell without
+such met1 raises an error. The ring is labelled with the body port at the
+middle of its upper side, and the ports of the inner cell are kept.
+
+.. figure:: pictures/ring_nwell_medium.png
+
+   ring_nwell_medium: an n-tap ring in n-well in place of the body strips of a
+   pfet_g5v0d10v5 pair of four units of two 4 um by 2 um fingers a side
 
 Ring check
 ----------
@@ -534,8 +689,8 @@ demodulator uses. The areas in the tables are signoff's figures from run
 "signoff run signoff/primitives.toml, 2026-12-23".
 
 The pair is built in both styles at three sizes, named after their use in the
-demodulator. The pair sizes are provisional until the gm/ID tables are built
-and the sizing is done.
+demodulator. The pair sizes are provisional until the sizing of the
+demodulator is done.
 
 .. list-table::
    :header-rows: 1
@@ -592,37 +747,53 @@ and the sizing is done.
      - ABBA over BAAB
      - 1170.6
 
-Every mirror has units of two 2.1 um by 8 um fingers.
+The NMOS mirrors have units of two 2.1 um by 8 um fingers and the PMOS load
+units of two 2.1 um by 10 um fingers, drawn as half-width units of 1.05 um in
+the 1:1 mirrors.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 20 10 33 15
+   :widths: 18 17 8 25 14 10 8
 
    * - Cell
      - Device
      - Ratio
-     - Use in the demodulator
+     - Rows, top to bottom
+     - Size (um)
      - Area (um2)
+     - Length over height
    * - mirror_small
      - nfet_g5v0d10v5
      - 1:1
-     - discharge copy I1
-     - 395.62
+     - B, A, A, B
+     - 39.22 x 17.95
+     - 704
+     - 2.18
    * - mirror_medium
      - nfet_g5v0d10v5
      - 1:6
-     - the paper's six-unit copy
-     - 983.38
+     - B, BB, A, BB, B
+     - 55.80 x 27.17
+     - 1516.1
+     - 2.05
    * - mirror_large
      - nfet_g5v0d10v5
      - 1:20
-     - second-stage sink
-     - 2629.1
+     - BBBB, BBBB, BBABB, BBBB, BBBB
+     - 105.54 x 27.17
+     - 2867.5
+     - 3.88
    * - mirror_load
      - pfet_g5v0d10v5
      - 1:1
-     - comparator load M3, M4
-     - 413.94
+     - B, A, A, B
+     - 47.51 x 18.24
+     - 866.58
+     - 2.60
+
+mirror_small is the discharge copy I1, mirror_medium the paper's six-unit
+copy, mirror_large the second-stage sink and mirror_load the comparator load
+M3, M4.
 
 capacitor_large is the hold capacitor C.
 
@@ -655,49 +826,65 @@ capacitor_large is the hold capacitor C.
      - two rows of three
      - 5634.6
 
-Each ring cell holds an interdigitated pair (ABBAABBA, 18 gates with the
+Each ring cell is an interdigitated pair (ABBAABBA, 18 gates with the
 dummies) of the pair size in its name, drawn as NMOS in a p-tap ring or as
-PMOS in an n-tap ring in n-well.
+PMOS in an n-tap ring in n-well, with the ring in place of its body strips.
+The bare pair of the same device with its own strips is given for
+comparison. The areas of the bare pairs that are not library cells
+(the NMOS small pair and the PMOS medium and large pairs) were read from the
+gdstk bounding box, which equals signoff's area for every library cell.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 20 15 15
+   :widths: 22 16 16 12 12 12
 
    * - Cell
      - Ring
-     - Inner device
      - Finger W x L (um)
      - Area (um2)
+     - Bare pair (um2)
+     - Over the bare pair
    * - ring_ptap_small
      - p-tap
-     - nfet_g5v0d10v5
      - 2 x 2
-     - 489.68
+     - 343.43
+     - 330.49
+     - 3.9 %
    * - ring_ptap_medium
      - p-tap
-     - nfet_g5v0d10v5
      - 4 x 2
-     - 589.82
+     - 438.43
+     - 425.05
+     - 3.1 %
    * - ring_ptap_large
      - p-tap
-     - nfet_g5v0d10v5
      - 8 x 4
-     - 1358.2
+     - 1104.7
+     - 1081.8
+     - 2.1 %
    * - ring_nwell_small
      - n-tap in n-well
-     - pfet_g5v0d10v5
      - 2 x 2
-     - 524.73
+     - 359.38
+     - 346.31
+     - 3.8 %
    * - ring_nwell_medium
      - n-tap in n-well
-     - pfet_g5v0d10v5
      - 4 x 2
-     - 626.03
+     - 454.96
+     - 441.45
+     - 3.1 %
    * - ring_nwell_large
      - n-tap in n-well
-     - pfet_g5v0d10v5
      - 8 x 4
-     - 1417.6
+     - 1132.8
+     - 1109.8
+     - 2.1 %
+
+ring_ptap_widest and ring_nwell_widest are pairs of twelve units of two
+25.55 um by 1 um fingers a side in their rings, the widest finger that a ring
+keeps within the latch-up distance, in a row long enough that the ends of the
+ring do not reach its middle. Their areas are 2178.6 um2 and 2208.1 um2.
 
 Two unit devices at the ends of the size range are signed off with the other
 cells, so that DRC and LVS also cover the base generator without dummies.
@@ -722,6 +909,47 @@ cells, so that DRC and LVS also cover the base generator without dummies.
      - 4
      - 498.81
 
+Five cells are drawn at sizes of an odd number of 5 nm steps, one for each
+generator, so that the kit's KLayout deck judges the rounding of their centred
+shapes on every sign-off. The pair cells are also measured by the pair
+testbench. The capacitor arrays already have sides of an odd number of steps
+(22.195 um and 28.705 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 15 15
+
+   * - Cell
+     - Device
+     - Finger W x L (um)
+     - Units or fingers
+     - Area (um2)
+   * - unit_odd_grid
+     - nfet_g5v0d10v5
+     - 1.455 x 1.705
+     - 4 fingers
+     - 90.488
+   * - pair_interdigitated_odd_grid
+     - nfet_g5v0d10v5
+     - 1.455 x 1.705
+     - 2 units a side
+     - 167.63
+   * - pair_centroid_odd_grid
+     - pfet_g5v0d10v5
+     - 1.455 x 1.705
+     - 4 units a side
+     - 292.19
+   * - mirror_odd_grid
+     - nfet_g5v0d10v5
+     - 1.455 x 4.005
+     - 1:4
+     - 483.66
+   * - ring_ptap_odd_grid
+     - nfet_g5v0d10v5
+     - 1.455 x 1.705
+     - 2 units a side
+     - 175.35
+
 Each cell has a SPICE netlist in cells/ (for example
 cells/pair_centroid_small.spice) that is written by hand, apart from the
 layout, and LVS compares the two. Each device is written as one finger with m
@@ -730,3 +958,105 @@ mirror_medium), because ngspice picks a model bin from the instance width and
 the extracted netlist has one device a finger. A capacitor netlist has one
 cap_mim_m3_1 a unit. ``python -m receivercells.build`` writes every cell to
 build/gds.
+
+Pictures
+--------
+
+The pictures in doc/pictures, one PNG a library cell, are generated by ``make
+pictures``, which builds every cell afresh and renders it with KLayout
+(receivercells/pictures.py) in the colours of the kit's layer properties
+file, $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp. Each PNG names
+its generator and source in a text chunk (for example ``generated by make
+pictures from build/gds/mirror_small.gds``). The pictures are committed and
+are made again after a change to a generator.
+
+Changes from the first release
+------------------------------
+
+The first review of the released primitives found the faults below, and each
+was mended in its generator. The figures before are from run "signoff run
+signoff/primitives.toml, 2026-12-23" on the first release, and those after
+from the same command on this one.
+
+* Shapes centred on a finger of an odd number of 5 nm steps (the gate
+  contacts and the jumpers of ``guarded``) were drawn 2.5 nm off the grid,
+  which the kit's KLayout deck reports as x.1b. Every centred offset is now
+  rounded down to the grid, the drawing class refuses an off-grid vertex, and
+  five cells at such sizes are signed off.
+* The 1:1 mirrors put the reference at one end of the row (AB), 16.58 um from
+  the output. Every ratio now has the reference on the centroid of the
+  outputs.
+* The mirrors were one row each. They are now folded into rows that share
+  their source buses, and the drain bus of the reference ends at the
+  reference.
+* A ring was drawn outside the pair's own tap strips. It now replaces them,
+  and every generator refuses a finger beyond the latch-up distance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell
+     - Area before (um2)
+     - Area after (um2)
+     - Length over height before
+     - Length over height after
+   * - mirror_small
+     - 395.62
+     - 704
+     - 7.87
+     - 2.18
+   * - mirror_medium
+     - 983.38
+     - 1516.1
+     - 19.56
+     - 2.05
+   * - mirror_large
+     - 2629.1
+     - 2867.5
+     - 52.30
+     - 3.88
+   * - mirror_load
+     - 413.94
+     - 866.58
+     - 7.60
+     - 2.60
+   * - ring_ptap_small
+     - 489.68
+     - 343.43
+     - 5.12
+     - 6.57
+   * - ring_ptap_medium
+     - 589.82
+     - 438.43
+     - 4.25
+     - 5.15
+   * - ring_ptap_large
+     - 1358.2
+     - 1104.7
+     - 5.45
+     - 6.31
+   * - ring_nwell_small
+     - 524.73
+     - 359.38
+     - 4.89
+     - 6.36
+   * - ring_nwell_medium
+     - 626.03
+     - 454.96
+     - 4.10
+     - 5.02
+   * - ring_nwell_large
+     - 1417.6
+     - 1132.8
+     - 5.30
+     - 6.20
+
+The 1:1 mirrors grew because each of their four rows of one half-width unit
+carries a dummy gate at both ends, and mirror_load also because its unit
+length went from 8 um to 10 um. The worst ratio error went from 1.586 percent
+to 1.723 percent (both mirror_load at ss_85C_2v8) against the limit of 2
+percent. The worst drain imbalance of the first release's pairs is unchanged
+at 0.0743 percent (pair_interdigitated_large at ff_0C_2v8), and the row now
+reads 0.1148 percent at that corner because it also judges
+pair_interdigitated_odd_grid.

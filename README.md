@@ -13,7 +13,7 @@ On a fresh machine, two commands cover the work:
 
 Both make the virtual environment in .venv when it is missing or when pyproject.toml has changed. `make` alone builds the layouts into build/gds, and `make signoff-primitives` signs off one configuration. CI runs `.ci/run`, which checks the tools and calls `make test`.
 
-Other targets: `make ring-check` proves every guard ring closed, contacted and tied (RC extraction cannot see an open ring), and `make gmid` writes the gm/ID tables of both thick-oxide devices at every corner and temperature into build/gmid.
+Other targets: `make ring-check` proves every guard ring closed, contacted and tied (RC extraction cannot see an open ring), `make gmid` writes the gm/ID tables of both thick-oxide devices at every corner and temperature into build/gmid, and `make pictures` renders every cell with KLayout into doc/pictures, whose PNGs are committed.
 
 ## Sign-off
 
@@ -23,16 +23,13 @@ Other targets: `make ring-check` proves every guard ring closed, contacted and t
 
 | Folder | Contents |
 |---|---|
-| receivercells/ | layout generators, cells, gm/ID sizing, bench measurements and checks |
+| receivercells/ | layout generators, the library of cells, gm/ID tables and hand method, bench measurements, the ring check and the picture renderer |
 | cells/ | hand-written SPICE netlists of the primitives |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configurations, limits and the pending list |
-| tests/ | pytest, with own inputs in tests/cases, outside files in tests/fixtures and planted faults in tests/faults |
-| doc/ | datasheet and design notes |
-| views/ | LEF and behavioural Verilog |
-| design/ | generated sizes |
-| schematic/ | xschem schematics and symbols |
+| tests/ | pytest, with own inputs in tests/cases and planted faults in tests/faults |
+| doc/ | reference manual of the primitives, gm/ID notes and design review, with pictures of every cell in doc/pictures |
 
 ## Requirements
 
-gdstk, klayout (the Python module, for the ring check) and numpy come from PyPI and are installed into .venv with pytest. The EDA tools are taken from the machine (magic, netgen, ngspice, klayout, xschem), and the kit is sky130A under $PDK_ROOT.
+gdstk, klayout (the Python module, for the ring check and the pictures) and numpy come from PyPI and are installed into .venv with pytest. The EDA tools are taken from the machine (magic, netgen, ngspice, klayout, xschem), and the kit is sky130A under $PDK_ROOT.
