@@ -74,10 +74,11 @@ Faults
        as few large units.
      - ``make test`` and .ci/run print the time of each stage. The budget per
        bench applies once the demodulator benches exist
-       (``ask_demodulator:spec:*``). With 21 primitive cells, four
+       (``ask_demodulator:spec:*``). With 28 primitive cells, three
        benches and five planted faults, the sign-off stage of both
-       configurations took 51 s and the whole of .ci/run 91 s on 8 cores
-       (clean clone, 2026-12-23).
+       configurations took 80 s and the whole of .ci/run 150 s on two cores
+       (clean clone of commit 894ec97 with an empty HOME, pinned to two cores
+       with taskset, 2026-12-23).
    * - 4
      - The worst corners are sf and fs, not ss. At 0 C the NMOS VGS is
        0.938 V at fs against 0.907 V at ss, and the PMOS VSG is 1.101 V at sf

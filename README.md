@@ -32,4 +32,4 @@ Other targets: `make ring-check` proves every guard ring closed, contacted and t
 
 ## Requirements
 
-gdstk, klayout (the Python module, for the ring check and the pictures) and numpy come from PyPI and are installed into .venv with pytest. The EDA tools are taken from the machine (magic, netgen, ngspice, klayout, xschem), and the kit is sky130A under $PDK_ROOT.
+gdstk, klayout (the Python module, for the ring check and the pictures) and numpy come from PyPI and are installed into .venv with pytest. klayout is pinned to 0.30.14, because a test compares the committed pictures pixel by pixel with the cells as drawn now. The EDA tools are taken from the machine (magic, netgen, ngspice, klayout, xschem), and the kit is sky130A under $PDK_ROOT.
