@@ -102,9 +102,8 @@ def side_levels(width):
     return {"gate": gate, "drain": drain, "source": source, "edge": source + BUS}
 
 
-def row_length(units, length, dummies=True):
-    """x extent in nm of a row of two-finger units of this finger length."""
-    gates = 2 * units + (2 if dummies else 0)
+def row_length(gates, length):
+    """x extent in nm of a row of this many gates of this finger length."""
     return gates * (length + STRIP) + STRIP
 
 
@@ -131,7 +130,7 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_ga
     for index, net in enumerate(gates):
         row.gate_x.append(x0 + index * pitch + STRIP)
         row.gate_net.append(net)
-    right = x0 + row_length(len(letters), length, dummies)
+    right = x0 + row_length(len(gates), length)
     row.right = right
     left_link, right_link = links or (x0 - DRAIN_LINK_X, right + DRAIN_LINK_X)
     row.links = (left_link, right_link)

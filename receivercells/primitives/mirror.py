@@ -67,7 +67,7 @@ def draw_mirror(name, kind, width, length, rows_letters, body):
     drawing = Drawing(name)
     widest = max(len(letters) for letters in rows_letters)
     finger = nm(length) + STRIP
-    links = (-DRAIN_LINK_X, row_length(widest, nm(length)) + DRAIN_LINK_X)
+    links = (-DRAIN_LINK_X, row_length(2 * widest + 2, nm(length)) + DRAIN_LINK_X)
     left, right = links
 
     # rows share their source buses, each centred on the longest
