@@ -3,6 +3,7 @@ import pytest
 from receivercells.library import CELLS, MIRRORS
 from receivercells.primitives.mirror import (ASPECT, aspect, draw_mirror, fold, mirror, mirror_letters,
                                              mirror_units, row_lengths)
+from receivercells.primitives.device import widest_finger
 from layout import Nets, centroid, devices
 
 LAYOUT_TOLERANCE = 0.001    # um, below the 5 nm grid
@@ -109,3 +110,13 @@ def test_invalid_size_raises(change, message):
 def test_sizes_at_the_limits_draw(width, ratio):
     found = devices(Nets(mirror("m", "nfet", width, 4.0, ratio)))
     assert set(found) == {"in", "out"}
+
+
+@pytest.mark.parametrize("rows_letters", [["B", "A", "B"], ["B", "A", "A", "B"], ["B", "B", "A", "B", "B"]])
+@pytest.mark.parametrize("body", ["strips", "ring"])
+def test_fold_stops_at_the_drawn_latch_up_limit(rows_letters, body):
+    # the closed form that ends the fold must agree with the check on the drawn rows
+    widest = widest_finger(len(rows_letters), body)
+    draw_mirror("m", "nfet", widest, 2.0, rows_letters, body)
+    with pytest.raises(ValueError, match="over the latch-up distance"):
+        draw_mirror("m", "nfet", round(widest + 0.005, 3), 2.0, rows_letters, body)
