@@ -7,13 +7,14 @@ import subprocess
 import numpy as np
 import pytest
 
+from receivercells.corners import library_lines
 from receivercells.gmid import sweep
 from receivercells.gmid.lookup import (BadQuery, Curve, OutOfTable, TableError, load_table, open_table,
                                        table_file, write_table)
 
 OPERATING_POINT = """\
 gm/ID lookup check at one operating point
-.lib {library} tt
+{library}
 .temp 27
 
 vgn gn 0 dc {nfet_vgs}
@@ -66,7 +67,7 @@ def test_lookup_matches_an_operating_point(tables, tmp_path):
 
     (tmp_path / ".spiceinit").write_text(sweep.SPICEINIT)
     (tmp_path / "op.sp").write_text(OPERATING_POINT.format(
-        library=sweep.library_path(), nfet_vgs=f"{nfet.vgs:.6f}", pfet_vsg=f"{pfet.vgs:.6f}"))
+        library="\n".join(library_lines("tt")), nfet_vgs=f"{nfet.vgs:.6f}", pfet_vsg=f"{pfet.vgs:.6f}"))
     result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert result.returncode == 0, result.stdout + result.stderr
@@ -304,3 +305,31 @@ def test_table_with_bad_contents_raises(tmp_path):
 def test_table_file_names():
     assert table_file("build/gmid", "pfet", "sf", 0).name == "pfet_sf_0C.npz"
     assert table_file("build/gmid", "nfet", "tt", 27.0).name == "nfet_tt_27C.npz"
+
+
+# one bias point
+
+def test_point_agrees_with_the_curve(tmp_path):
+    table = load_table(synthetic(tmp_path / "t.npz"))
+    for length, vds, vsb, vgs in ((1.0, 0.5, 0.0, 0.5), (2.0, 0.75, 0.25, 0.3)):
+        point = table.point(length, vds, vsb, vgs)
+        curve = table.curve(length, vds, vsb)
+        assert point.id_per_w == pytest.approx(curve.id_per_w(vgs), rel=1e-12)
+        assert point.gm_id == pytest.approx(curve.gm_id(vgs), rel=1e-12)
+        assert point.vth == pytest.approx(curve.vth(vgs), rel=1e-12)
+        assert point.vdsat == pytest.approx(curve.vdsat(vgs), rel=1e-12)
+
+
+@pytest.mark.parametrize("query", [(0.5, 0.5, 0.0, 0.5), (1.0, 0.5, 0.6, 0.5), (1.0, 1.01, 0.0, 0.5),
+                                   (1.0, 0.5, 0.0, 1.01)])
+def test_point_outside_the_table_fails(tmp_path, query):
+    table = load_table(synthetic(tmp_path / "t.npz"))
+    with pytest.raises(OutOfTable):
+        table.point(*query)
+
+
+@pytest.mark.parametrize("query", [(math.nan, 0.5, 0.0, 0.5), (1.0, "0.5", 0.0, 0.5), (1.0, 0.5, True, 0.5)])
+def test_point_refuses_garbled_query(tmp_path, query):
+    table = load_table(synthetic(tmp_path / "t.npz"))
+    with pytest.raises(BadQuery):
+        table.point(*query)

@@ -44,7 +44,8 @@ def test_tables_have_the_grid_axes(tables):
         assert header == table.header
         assert header["model"] == MODEL[device]
         assert header["width"] == 5.0
-        assert header["library"].endswith("libs.tech/combined/sky130.lib.spice")
+        assert header["library"].endswith("libs.tech/combined")
+        assert header["passives"] == "nom"
         assert header["ngspice"].startswith("ngspice-")
 
 
@@ -67,7 +68,7 @@ def test_gm_id_falls_above_weak_inversion(tables):
 
 
 def test_deck_reverses_the_pfet_sources():
-    job = sweep.Job("pfet", "tt", 27, MODEL["pfet"], sweep.SMALL, "kit.lib", None, "ngspice", 60)
+    job = sweep.Job("pfet", "tt", 27, MODEL["pfet"], sweep.SMALL, (".include kit.lib",), "nom", None, "ngspice", 60)
     lines = sweep.deck(job).splitlines()
     assert lines[0].startswith("gm/ID sweep of sky130_fd_pr__pfet_g5v0d10v5")
     assert "vg 0 g dc 0" in lines
@@ -79,7 +80,8 @@ def test_deck_reverses_the_pfet_sources():
 # failing runs
 
 def test_unknown_corner_fails_the_sweep(tmp_path):
-    with pytest.raises(sweep.SweepError, match=r"nfet xx 27C: ngspice exited with 1.*xx not found"):
+    # the corner is composed before any run, so an unknown process never reaches ngspice
+    with pytest.raises(sweep.SweepError, match=r"unknown process 'xx'"):
         sweep.sweep(tmp_path, devices=("nfet",), corners=("xx",), temperatures=(27,),
                     grid=sweep.SMALL, jobs=1, report=quiet)
     assert not table_file(tmp_path, "nfet", "xx", 27).exists()
@@ -123,7 +125,7 @@ TINY = sweep.Grid(lengths=(1, 2), vds=(0.5, 1.0), vsb=(0, 0.5), vgs_stop=0.1, vg
 
 
 def tiny_output(path, device, drain_sign=None):
-    job = sweep.Job(device, "tt", 27, MODEL[device], TINY, "kit.lib", path.parent, "ngspice", 60)
+    job = sweep.Job(device, "tt", 27, MODEL[device], TINY, (".include kit.lib",), "nom", path.parent, "ngspice", 60)
     polarity = sweep.POLARITY[device]
     drain_sign = polarity if drain_sign is None else drain_sign
     vectors = [sweep.vector(job.model, index, quantity)

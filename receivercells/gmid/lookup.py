@@ -259,6 +259,29 @@ class Table:
         return Curve(self.axes["vgs"], mixed["gm_id"], np.exp(mixed["log_id"]), mixed["gm_gds"],
                      mixed["vdsat"], mixed["vth"], label=label)
 
+    def point(self, length, vds, vsb, vgs):
+        """ID/W, gm/ID, vdsat and vth at one bias, interpolated in all four axes."""
+        where = self.path.name
+        values = [_finite(value, name, where) for value, name in
+                  ((length, "L"), (vsb, "VSB"), (vds, "VDS"), (vgs, "VGS"))]
+        try:
+            axes = [weights(self.axes["length"], values[0], "L", log=True),
+                    weights(self.axes["vsb"], values[1], "VSB"),
+                    weights(self.axes["vds"], values[2], "VDS"),
+                    weights(self.axes["vgs"], values[3], "VGS")]
+        except OutOfTable as error:
+            raise OutOfTable(f"{where}: {error}") from None
+        mixed = dict.fromkeys(("gm_id", "log_id", "gm_gds", "vdsat", "vth"), 0.0)
+        for i, wl in axes[0]:
+            for k, wb in axes[1]:
+                for j, wd in axes[2]:
+                    for g, wg in axes[3]:
+                        weight = wl * wb * wd * wg
+                        for name in mixed:
+                            mixed[name] += weight * self._derived[name][i, k, j, g]
+        return Point(vgs=values[3], gm_id=float(mixed["gm_id"]), id_per_w=float(np.exp(mixed["log_id"])),
+                     gm_gds=float(mixed["gm_gds"]), vdsat=float(mixed["vdsat"]), vth=float(mixed["vth"]))
+
     def vgs(self, gm_id, length, vds, vsb=0.0):
         return self.curve(length, vds, vsb).vgs_at(gm_id)
 

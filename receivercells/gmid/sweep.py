@@ -13,6 +13,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from receivercells.corners import CornerError, kit_root, library_lines, passives_of
 from receivercells.gmid.lookup import table_file, write_table
 from receivercells.primitives.device import MODEL
 
@@ -20,7 +21,6 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (0, 27, 85)
 WIDTH = 5.0
 FINGERS = 1
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 QUANTITIES = ("id", "gm", "gds", "vdsat", "vth")
 
 # the kit's spinit, plus one thread a run
@@ -41,7 +41,7 @@ POLARITY = {"nfet": 1, "pfet": -1}
 
 DECK = """\
 gm/ID sweep of {model} at {corner}, {temperature} C
-.lib {library} {corner}
+{library}
 .temp {temperature}
 
 vg {nodes[vg]} dc 0
@@ -94,7 +94,7 @@ class Grid:
 FULL = Grid(
     lengths=(0.5, 0.8, 1, 1.5, 2, 3, 4, 6, 8, 12, 16, 20),
     vds=(0.05, 0.1, 0.15, 0.2) + tuple(round(0.3 + 0.1 * step, 2) for step in range(26)),
-    vsb=(0, 0.1, 0.25, 0.5, 1.0),
+    vsb=(0, 0.1, 0.25, 0.5, 1.0, 1.5, 2.0, 2.8),
 )
 
 # the small grid keeps the 25 mV gate step, because at 50 mV a lookup of ID/W near threshold
@@ -109,7 +109,8 @@ class Job:
     temperature: float
     model: str
     grid: Grid
-    library: str
+    library: tuple
+    passives: str
     folder: pathlib.Path
     ngspice: str
     timeout: float
@@ -137,7 +138,7 @@ def deck(job):
         for index in range(len(grid.lengths)))
     return DECK.format(
         model=job.model, corner=job.corner, temperature=number(job.temperature),
-        library=job.library, nodes=NODES[job.device], first_vds=number(grid.vds[0]),
+        library="\n".join(job.library), nodes=NODES[job.device], first_vds=number(grid.vds[0]),
         devices=devices, saves=saves + "\n.save v(d) v(b)",
         vsb=" ".join(number(value) for value in grid.vsb),
         vds=" ".join(number(value) for value in grid.vds),
@@ -245,7 +246,8 @@ def header(job):
         "temperature": job.temperature,
         "width": WIDTH,
         "fingers": FINGERS,
-        "library": job.library,
+        "library": str(kit_root()),
+        "passives": job.passives,
         "kit": kit_version(),
         "ngspice": ngspice_version(job.ngspice),
         "axes": {"length": list(job.grid.lengths), "vsb": list(job.grid.vsb),
@@ -273,22 +275,21 @@ def kit_version():
         return "unknown"
 
 
-def library_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SweepError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / LIBRARY
-    if not path.is_file():
-        raise SweepError(f"model library {path} is missing")
-    return str(path.resolve())
+def corner_library(corner):
+    """The include lines of a corner with its passives, as signoff composes the locked corners."""
+    try:
+        passives = passives_of(corner)
+        return passives, tuple(library_lines(corner, passives))
+    except CornerError as error:
+        raise SweepError(str(error)) from None
 
 
 def sweep(out, devices=("nfet", "pfet"), corners=CORNERS, temperatures=TEMPERATURES, grid=FULL,
           jobs=None, models=MODEL, ngspice="ngspice", timeout=600, report=print):
     """Run every device, corner and temperature, and write the tables only once all have passed."""
     out = pathlib.Path(out)
-    library = library_path()
-    work = [Job(device, corner, temperature, models[device], grid, library,
+    libraries = {corner: corner_library(corner) for corner in corners}
+    work = [Job(device, corner, temperature, models[device], grid, libraries[corner][1], libraries[corner][0],
                 out / "runs" / f"{device}_{corner}_{temperature:g}", ngspice, timeout)
             for device in devices for corner in corners for temperature in temperatures]
     targets = {job: table_file(out, job.device, job.corner, job.temperature) for job in work}
