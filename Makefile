@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CONFIGS := $(filter signoff/primitives.toml,$(CONFIGS)) $(filter-out signoff/primitives.toml,$(CONFIGS))
 
-.PHONY: all venv build pictures gmid pytest ring-check ring-check-built signoff signoff-configs test pending clean
+.PHONY: all venv build netlist pictures gmid sizes crossings pytest ring-check ring-check-built signoff signoff-configs test pending clean
 
 all: build
 
@@ -27,8 +27,27 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # layouts
-build: venv
+build: venv netlist
 	$(PYTHON) -m receivercells.build
+
+# demodulator netlist from the schematics, one file that holds every subcircuit
+NETLIST := build/netlist/ask_demodulator.spice
+
+# xschem can exit 1 without a netlist when HOME has no .xschem folder, and runs started in the
+# same second can cut a hierarchical netlist short unless undo is kept in memory
+netlist:
+	@test -d "$$PDK_ROOT/sky130A/libs.tech/xschem" || { echo "netlist: no \$$PDK_ROOT/sky130A/libs.tech/xschem (PDK_ROOT='$$PDK_ROOT')" >&2; exit 1; }
+	@mkdir -p $(dir $(NETLIST)) "$$HOME/.xschem"
+	@rm -f $(NETLIST)
+	xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(dir $(NETLIST)) -N $(notdir $(NETLIST)) schematic/ask_demodulator.sch || { rm -f $(NETLIST); exit 1; }
+	@for cell in ask_demodulator comparator; do \
+		awk -v cell=$$cell '$$1 == ".subckt" && $$2 == cell { inside = 1; next } \
+			inside && $$1 == ".ends" { closed = 1; exit } \
+			inside && /^[A-Za-z]/ { devices++ } \
+			END { exit !(closed && devices) }' $(NETLIST) 2>/dev/null || \
+		{ echo "netlist: subcircuit $$cell is missing, empty or cut short in $(NETLIST)" >&2; rm -f $(NETLIST); exit 1; }; \
+	done
 
 # pictures of the layouts for the reference manual, from a fresh build so that no picture
 # of a cell that has left the library survives
@@ -41,7 +60,15 @@ pictures: venv
 gmid: venv
 	$(PYTHON) -m receivercells.gmid.sweep --out build/gmid
 
-# unit tests
+# demodulator sizes from the tables, with the design budget printed
+sizes: gmid
+	$(PYTHON) -m receivercells.gmid.sizing --doc doc/generated --run "make sizes, $$(date +%F)"
+
+# tran at the crossings of the operating ranges, outside ci, into doc/reports/crossings.rst
+crossings: build
+	$(PYTHON) -m receivercells.studies.crossings
+
+# unit tests; the budget and sizing tests read the tables of make gmid
 pytest: venv
 	@echo "$(PYTHON) -m pytest"
 	@status=0; $(PYTHON) -m pytest || status=$$?; \
@@ -82,7 +109,7 @@ pending:
 # every stage is timed, and a failed build stops the rest
 test:
 	@failed=""; \
-	for stage in venv build pytest ring-check signoff; do \
+	for stage in venv build gmid pytest ring-check signoff; do \
 		case $$stage in signoff) target=signoff-configs ;; ring-check) target=ring-check-built ;; *) target=$$stage ;; esac; \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target || failed="$$failed $$stage"; \

@@ -6,9 +6,9 @@ design work started. The table below lists each fault found, the fix made in
 the plan and what in this repository covers the fault now. Where the cover is
 not built yet, the row of signoff/pending that stands for it is named. Rows 10
 and 11 come from a second pass over the plan, made by reading alone with
-nothing simulated. Both faults hold for the plan as written, and neither fix is
-built yet. Row 12 comes from the review of the plan for the block, made after
-the primitives were built.
+nothing simulated. Both faults hold for the plan as written, and their fixes
+are built in part. Rows 12 and 13 come from the review of the plan for the
+block, made after the primitives were built.
 
 RC extraction cannot see a missing ring segment, so the planted fault
 cut_ring_segment (tests/faults/cut_ring_segment.patch), which drops the left
@@ -40,13 +40,20 @@ Faults
        +3 sigma design offset. The VDDmax form is kept only to reproduce the
        paper's printed values. A current-limited charge path is the recorded
        alternative.
-     - In part. receivercells/gmid/hand.py holds the VDDmin form beside the
-       paper's: tests/test_hand.py::test_net_charge_both_forms and
-       ::test_review_switch_current (0.72 uA at an 8.5 us window for
-       11.15 pF, 1.2 V and 120 nA) and ::test_comparison_windows. Its use on
-       the committed sizes at every corner waits for the sizing (pending row
-       ``receivercells:gmid:sizing``), and the runs for
-       ``ask_demodulator:spec:*`` (bit_hold, ripple_bit_errors).
+     - Covered on the schematic. receivercells/gmid/hand.py holds the VDDmin
+       form beside the paper's (tests/test_hand.py::test_net_charge_both_forms,
+       ::test_review_switch_current, ::test_comparison_windows). The sizing
+       (receivercells/gmid/sizing.py) sizes M by that form at sf 0 C 2.0 V,
+       120 nA and high cap, with a +3 sigma window less 1.5 us of recovery
+       and I1 three sigma high: 1.96 pC a cycle against 1.769 pC, in run
+       "make sizes, 2026-12-23". tests/test_sizing.py evaluates the charge on
+       the committed sizes at every locked corner and crossing
+       (::test_charge_hysteresis_and_headroom_at_every_corner) and just past
+       its limit (::test_charge_just_past). The tran bench met bit_hold on the
+       schematic at every locked corner, 1150.4 us at worst, in run "signoff
+       run signoff/ask_demodulator.toml, 2026-12-23", and at every crossing in
+       run "make crossings, 2026-12-23". The ripple rows wait for the ripple
+       bench (pending row ``ask_demodulator:spec:ripple_bit_errors``).
    * - 2
      - The hysteresis of inverter A is not set against the droop of the hold
        node between carrier peaks. At ff 2.0 V with 120 nA the node drops
@@ -58,11 +65,19 @@ Faults
        node in the 1 state at ff 85 C 2.0 V. C may go up to 15 pF to lower the
        droop.
      - In part. ``hysteresis_budget`` and ``droop`` in
-       receivercells/gmid/hand.py, with tests/test_hand.py::test_hysteresis_budget
-       and ::test_review_droop. The budget on the committed sizes waits for
-       ``receivercells:gmid:sizing``, and the runs for
-       ``ask_demodulator:spec:*`` (ripple_extra_transitions) and
-       ``receivercells:study:crossings``.
+       receivercells/gmid/hand.py (tests/test_hand.py::test_hysteresis_budget,
+       ::test_review_droop). On the committed sizes inverter A has 0.767 V of
+       hysteresis at ff 85 C 2.0 V against a budget of 0.486 V, and its
+       thresholds lie 0.30 V under the peak and 0.63 V under the trough of the
+       hold node, in run "make sizes, 2026-12-23" (tests/test_sizing.py, at
+       every locked corner and crossing and just past each limit). The hand
+       thresholds are held to a slow ramp of inverter A in ngspice by
+       tests/test_sizing_simulation.py::test_schmitt_thresholds_match_a_slow_ramp.
+       The crossings at the ff 2.0 V corners with the carrier starting at
+       eight phases gave no extra transition in run "make crossings,
+       2026-12-23". ripple_extra_transitions waits for the ripple bench
+       (pending rows ``ask_demodulator:spec:ripple_extra_transitions`` and
+       ``receivercells:study:crossings_ripple``).
    * - 3
      - CI time. Thirty-six long transients at a cap of 3 minutes each need
        108 thread-minutes, which is 54 minutes on two cores before Monte
@@ -96,9 +111,13 @@ Faults
        held to an operating point by
        tests/test_gmid_lookup.py::test_lookup_matches_an_operating_point, and
        the worst-corner pickers by tests/test_hand.py::test_picker_worst_first
-       and ::test_picker_worst_last. The sizing at those corners waits for
-       ``receivercells:gmid:sizing``, the crossings for
-       ``receivercells:study:crossings``.
+       and ::test_picker_worst_last. The sizing places the pair and the tail
+       at fs 0 C (headroom 5.9 mV inside its limit of 955 mV) and the load
+       and M at sf 0 C, in run "make sizes, 2026-12-23", and the headroom is
+       held to a common-mode sweep in ngspice by
+       tests/test_sizing_simulation.py::test_headroom_matches_a_common_mode_sweep.
+       The crossings sf_0C_2v0 and fs_0C_2v0 with 120 nA and high cap held
+       1335.4 us and 1340.7 us in run "make crossings, 2026-12-23".
    * - 5
      - An interdigitated pair of single fingers (ABBA in one row with shared
        sources) gives device A two drain strips and device B one, a drain
@@ -163,16 +182,25 @@ Faults
      - I1 has its own entry in the sizes file with W of 4.2 um or more, and
        the patch divides that W by ten. The fault must raise fall_latency
        above 464 us and leave rise_latency unchanged.
-     - Not built yet. Pending row
-       ``receivercells:fault:weak_discharge_mirror``.
+     - Covered, with the fix of row 13. I1 is the device mi1 of its own entry
+       in design/ask_demodulator_sizes.toml, two fingers of 5.05 um. The
+       planted fault is described in row 13.
    * - 9
      - The supply current at ff was taken as 1.2 times nominal. That leaves
        out the charging of the 50 pF load and of C, and the ratio error of the
        sink, whose drain sits about 2 V above its diode.
      - minor
      - A budget of about 4.35 uA at ff, and a sink unit L of 4 um or more.
-     - Not built yet. Pending row ``ask_demodulator:spec:*``
-       (supply_current).
+     - Covered on the schematic. The sink's unit L is 8 um and its ratio
+       error with the drain at 2.8 V is 1.7 percent at worst (sf 0 C), and the
+       hand sum of the branches, the charge of both loads and I1 three sigma
+       high is 4.10 uA at ff 0 C 2.8 V, in run "make sizes, 2026-12-23". The
+       tran bench read 3.897 uA at ff_85C_2v8, bit by bit, in run "signoff run
+       signoff/ask_demodulator.toml, 2026-12-23", and the hand sum is held to
+       the bench within 10 percent by
+       tests/test_tran_bench.py::test_supply_current_matches_the_hand_sum. The
+       figure after extraction waits for the layout (pending row
+       ``ask_demodulator:spec:supply_current``).
    * - 10
      - No run joins a +3 sigma comparator offset with a slow PMOS switch M and
        120 nA, which is the very case M is sized for. If the comparator
@@ -182,8 +210,12 @@ Faults
      - ``make offset-margin`` also runs at sf and ss, 2.0 V, 0 C and 85 C,
        120 nA and high cap, with the simulated low time of the comparator as
        t_open, and is held to the bit_hold limit.
-     - Not built yet. Pending row
-       ``receivercells:study:offset_margin_weak_switch``.
+     - In part. M is sized for this case (row 1), and the recovery of 1.5 us
+       in its budget covers the comparator: at tt 0 C 2.0 V the comparator
+       stays low for 12.43 us a cycle against a window of 12.35 us
+       (tests/test_tran_bench.py::test_comparator_low_time_lies_inside_the_hand_window).
+       The run at +3 sigma waits for the offset bench (pending row
+       ``receivercells:study:offset_margin_weak_switch``).
    * - 11
      - Mismatch of the I1 mirror is in no budget and no run, although it sets
        the fall time. A part with I1 2 sigma low holds the 0 for less than the
@@ -192,7 +224,16 @@ Faults
      - Three sigma of I1 mirror error goes into the fall, charge and
        hysteresis budgets. A long-form mismatch run of tran at ss, 2.8 V is
        held to bit_hold.
-     - Not built yet. Pending row ``receivercells:study:i1_mismatch``.
+     - In part. Three sigma of I1 against the unit, from the kit's vth
+       mismatch coefficient of 8.2 mV um and the unit's gm/ID, is in the
+       fall, charge and hysteresis budgets of the sizing. With I1 of 10.1 um
+       by 8 um, sigma is 1.96 percent at ss 85 C 2.8 V, and the fall takes
+       337 us at worst (ss 0 C 2.8 V) against 464 us, in run "make sizes,
+       2026-12-23". The sigma is held to 200 copies with mismatch in ngspice
+       (1.97 percent) by
+       tests/test_sizing_simulation.py::test_i1_sigma_matches_monte_carlo. The
+       long-form mismatch run of tran waits for pending row
+       ``receivercells:study:i1_mismatch``.
    * - 12
      - A ring as the only body tie breaks Magic's latch-up rules LU.2 and
        LU.3 (diffusion within about 15 um of a contacted tap), which the
@@ -219,7 +260,30 @@ Faults
        signoff/primitives.toml, 2026-12-23". A probe of the same pair with
        the check switched off failed LU.2 and LU.3 at 25.7 um (see the
        primitives reference, Body). The comparator's ring waits for its
-       layout (pending row ``ask_demodulator:spec:*``).
+       layout (pending row ``receivercells:fault:cut_comparator_ring``).
+   * - 13
+     - The weak-mirror fault can fail to build. I1 as two fingers of 2.1 um
+       divided by ten gives fingers of 0.21 um, under the kit's 0.42 um, so
+       the faulted copy is refused and signoff counts no catch. Its "rise
+       latency unchanged" was also false: with a tenth of I1 more charge is
+       left on C in each cycle, and at ss 2.8 V 80 nA the fall takes longer
+       than a bit, so the latencies of bits 2 and 3 do not exist.
+     - minor (the faults check fails until mended)
+     - A tenth of I1's output W is left with fingers of 4.2 um or more cut
+       to a tenth. The fault must fail spec:bit_hold, and tran prints
+       hold_us = 0 for a bit that never reaches its level instead of voiding
+       the run.
+     - Covered on the schematic. mi1 has two fingers of 5.05 um, and
+       tests/faults/weak_discharge_mirror.patch cuts them to 0.505 um in the
+       sizes file and in the schematic (tests/test_sizing.py::test_i1_has_its_own_entry_and_a_tenth_still_builds).
+       The ``[[fault]]`` weak_discharge_mirror was caught by spec:bit_hold at
+       every corner (0 us at six corners, 650.6 us at most) in run "signoff
+       run signoff/ask_demodulator.toml, 2026-12-23", with the fall latency
+       at 813 us or more and the rise slightly faster. The post script's
+       handling of a bit that never reaches its level is held by
+       tests/test_measure_tran.py::test_weak_discharge. The layout of
+       the fault waits for the layout (pending row
+       ``ask_demodulator:spec:bit_hold``).
 
 Hand figures of rows 10 and 11
 ------------------------------

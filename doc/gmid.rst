@@ -12,9 +12,17 @@ Tables
 ------
 
 ``make gmid`` runs receivercells/gmid/sweep.py, which sweeps one finger of
-nfet_g5v0d10v5 and of pfet_g5v0d10v5 in ngspice with the kit's combined
-library and writes one table a device, corner and temperature to build/gmid.
-The tables are build products and are not committed.
+nfet_g5v0d10v5 and of pfet_g5v0d10v5 in ngspice and writes one table a
+device, corner and temperature to build/gmid. The tables are build products and
+are not committed. Each corner is composed as signoff composes the locked
+corners (receivercells/corners.py): the transistor parameters of the corner
+with the resistor and capacitor parameters and the rescap file of its
+passives, because the kit's plain corner sections all carry typical passives.
+ss takes high passives and ff low ones, as in the locked corners, and sf and fs
+take high ones, as the crossings run them. The passives do not move a
+transistor, but every simulation of the project loads the same files.
+tests/test_corners.py holds the composed lines to those of a deck that signoff
+wrote (tests/fixtures/signoff_corner_*.sp).
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +43,8 @@ The tables are build products and are not committed.
    * - VDS
      - 0.05 V to 0.2 V in 50 mV steps, then 0.3 V to 2.8 V in 0.1 V steps
    * - VSB
-     - 0, 0.1, 0.25, 0.5 and 1.0 V
+     - 0, 0.1, 0.25, 0.5, 1.0, 1.5, 2.0 and 2.8 V (the feedback devices of
+       inverter A sit up to about 1.8 V above vss at 2.8 V)
    * - width
      - 5 um, one finger; currents and conductances are stored per um of width
 
@@ -43,15 +52,16 @@ Each table holds ID/W, gm/W, gds/W, the model's vdsat and vth, and a header
 with the axes, the width, the library path and the ngspice version. Every
 ngspice run has one thread and its own folder under build/gmid/runs, and the
 runs are spread over the cores. A failed run fails the whole sweep, and no
-table of that sweep is kept. The full sweep of 30 runs took 32 s on 8 cores
-(each run 7 s to 8 s, about 4 s of it loading the library), in run
-"make gmid, 2026-12-23".
+table of that sweep is kept. The full sweep of 30 runs took 27 s on 8 cores
+(each run 4 s to 5 s), in run "make gmid, 2026-12-23".
 
 receivercells/gmid/lookup.py interpolates a table linearly in VGS, VDS and VSB
 and in log L, with ID/W interpolated in log. It gives gm/ID, ID/W, gm/gds,
 vdsat and vth against VGS, and the VGS, ID/W, gm/gds and VDS,sat at a given
 gm/ID. A gm/ID is looked up on the falling branch of the curve that ends at
-2.8 V. A point outside the table raises ``OutOfTable``, and a query that is
+2.8 V. ``Table.point`` gives the same figures at one bias, interpolated in all
+four axes, for the sizing's operating points. A point outside the table raises
+``OutOfTable``, and a query that is
 not a finite number (NaN, an infinity, a string or a bool) raises
 ``BadQuery`` with the name of the argument and its value (for example
 ``nfet_tt_27C.npz: L '2' is not a finite number``).
@@ -179,6 +189,5 @@ offset more. ``weakest_switch``, ``largest_droop``, ``longest_fall`` and
 ``smallest_headroom`` pick the worst corner of a mapping from corner to
 value.
 
-The sizing script, which runs this method on the tables and writes
-design/ask_demodulator_sizes.toml, is part of the demodulator and is not built
-yet (pending row ``receivercells:gmid:sizing``).
+The sizing, which runs this method on the tables, and its budget are
+described in the demodulator's reference (:doc:`ask_demodulator`).

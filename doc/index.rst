@@ -6,4 +6,6 @@ receivercells
 
    primitives
    gmid
+   ask_demodulator
    design_review
+   reports/crossings

@@ -1,0 +1,320 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FILE_NAME = "tran.txt"
+BIT_US = 1464
+PATTERN = "101"
+
+# a run may stop this short of the end of its last bit, and its last sample is held over the gap
+SLACK = 1e-9
+
+# fractions of vdd at which a 1 and a 0 are valid
+VALID_ONE = 0.7
+VALID_ZERO = 0.3
+
+
+class WaveformError(Exception):
+    pass
+
+
+# reading
+
+def parse_row(fields, width, number):
+    if len(fields) != width:
+        raise WaveformError(f"line {number}: {len(fields)} values where the header names {width} columns")
+
+    # float() takes digit separators, which ngspice never writes
+    fault = WaveformError(f"line {number}: a value does not parse: {' '.join(fields)}")
+    if any("_" in field for field in fields):
+        raise fault
+    try:
+        return [float(field) for field in fields]
+    except ValueError:
+        raise fault from None
+
+
+def read_waveform(path, names=("v(out)", "i(vsupply)")):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dictionary of arrays holding the time column and every named column.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise WaveformError(f"cannot read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise WaveformError("is not a text file") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise WaveformError("is empty")
+
+    # header
+    header = [name.lower() for name in lines[0][1]]
+    wanted = ("time", *(name.lower() for name in names))
+    for name in wanted:
+        count = header.count(name)
+        if count == 0:
+            raise WaveformError(f"has no column {name} (header: {' '.join(lines[0][1])})")
+        if count > 1:
+            raise WaveformError(f"has the column {name} {count} times")
+
+    # samples
+    numbers = [number for number, _ in lines[1:]]
+    rows = [parse_row(fields, len(header), number) for number, fields in lines[1:]]
+    if not rows:
+        raise WaveformError("holds a header and no samples")
+    data = np.array(rows)
+
+    bad = np.argwhere(~np.isfinite(data))
+    if bad.size:
+        row, column = bad[0]
+        raise WaveformError(f"line {numbers[row]}: {header[column]} is {data[row, column]}, not a finite number")
+
+    time = data[:, header.index("time")]
+    backward = np.flatnonzero(np.diff(time) < 0)
+    if backward.size:
+        row = backward[0] + 1
+        raise WaveformError(f"line {numbers[row]}: time goes back from {time[row - 1]:.9g} s to {time[row]:.9g} s")
+
+    return {name: data[:, header.index(name)] for name in wanted}
+
+
+def check_span(time, end):
+    if time[0] > 0:
+        raise WaveformError(f"starts at {time[0]:.9g} s, after 0")
+    if time[-1] < end - SLACK:
+        raise WaveformError(f"ends at {time[-1]:.9g} s, before the last bit ends at {end:.9g} s")
+
+
+# waveform arithmetic
+
+def value_at(time, value, moment, forward):
+    """Value of a piecewise-linear waveform at a moment.
+
+    Where a time repeats, the waveform steps. Going forward takes the last sample at that time,
+    and going back takes the first. Outside the samples the nearest one is held.
+    """
+    if forward:
+        index = np.searchsorted(time, moment, side="right")
+        if index > 0 and time[index - 1] == moment:
+            return value[index - 1]
+    else:
+        index = np.searchsorted(time, moment, side="left")
+        if index < len(time) and time[index] == moment:
+            return value[index]
+    if index == 0:
+        return value[0]
+    if index == len(time):
+        return value[-1]
+    share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return value[index - 1] + share * (value[index] - value[index - 1])
+
+
+def window(time, value, start, end):
+    """Samples within [start, end], with both edges interpolated."""
+    first = np.searchsorted(time, start, side="right")
+    last = np.searchsorted(time, end, side="left")
+    times = np.concatenate(([start], time[first:last], [end]))
+    values = np.concatenate(([value_at(time, value, start, True)], value[first:last],
+                             [value_at(time, value, end, False)]))
+    return times, values
+
+
+def crossing(time, value, level, index):
+    """Time at which the segment that ends at each index passes the level."""
+    before, after = index - 1, index
+    share = (level - value[before]) / (value[after] - value[before])
+    moment = time[before] + share * (time[after] - time[before])
+    return np.clip(moment, time[before], time[after])
+
+
+def runs(time, value, level, above):
+    """Intervals in which a waveform is at the level or beyond it (above or below)."""
+    inside = value >= level if above else value <= level
+    change = np.flatnonzero(inside[1:] != inside[:-1]) + 1
+    moments = crossing(time, value, level, change)
+    starts = list(moments[inside[change]])
+    ends = list(moments[~inside[change]])
+    if inside[0]:
+        starts.insert(0, time[0])
+    if inside[-1]:
+        ends.append(time[-1])
+    return list(zip(starts, ends))
+
+
+def longest_run(time, value, level, above):
+    return max((end - start for start, end in runs(time, value, level, above)), default=0.0)
+
+
+def first_past(time, value, level, above):
+    """Time from the first sample to the first instant strictly past the level, or None."""
+    past = np.flatnonzero(value > level if above else value < level)
+    if not past.size:
+        return None
+    if past[0] == 0:
+        return 0.0
+    return float(crossing(time, value, level, past[0])) - time[0]
+
+
+def mean(time, value):
+    area = np.sum((value[1:] + value[:-1]) / 2 * np.diff(time))
+    return area / (time[-1] - time[0])
+
+
+def transitions(value, level):
+    """Crossings of the level over a whole waveform.
+
+    A sample exactly at the level keeps the state before it. A first sample exactly at the level
+    counts as below, as the pattern does.
+    """
+    state = np.sign(value - level)
+    if state[0] == 0:
+        state[0] = -1
+    known = np.maximum.accumulate(np.where(state != 0, np.arange(len(state)), 0))
+    state = state[known]
+    return int(np.count_nonzero(state[1:] != state[:-1]))
+
+
+def pattern_changes(pattern):
+    levels = [0, *(int(level) for level in pattern)]
+    return sum(before != after for before, after in zip(levels, levels[1:]))
+
+
+# figures
+
+def bit_figures(time, out, current, vdd, bit, pattern):
+    """Hold, mean supply current and latency of every bit, in s and A.
+
+    The supply current is -i(vsupply). The latency is None for a bit whose output never
+    passes vdd/2 inside its own window.
+    """
+    pattern = [int(level) for level in pattern]
+    check_span(time, len(pattern) * bit)
+
+    bits = []
+    for index, level in enumerate(pattern):
+        start, end = index * bit, (index + 1) * bit
+        high = level == 1
+        times, values = window(time, out, start, end)
+        hold = longest_run(times, values, (VALID_ONE if high else VALID_ZERO) * vdd, high)
+        latency = first_past(times, values, vdd / 2, high)
+        times, currents = window(time, current, start, end)
+        bits.append({"level": level, "hold": hold, "current": -mean(times, currents), "latency": latency})
+    return bits
+
+
+def figures(time, out, current, vdd, bit, pattern):
+    """Figures of a run by name, in us and uA, and the notes for stderr."""
+    bits = bit_figures(time, out, current, vdd, bit, pattern)
+    notes = []
+    values = {}
+
+    for number, entry in enumerate(bits, 1):
+        values[f"hold_us_bit{number}"] = 1e6 * entry["hold"]
+    for number, entry in enumerate(bits, 1):
+        values[f"supply_current_ua_bit{number}"] = 1e6 * entry["current"]
+    values["hold_us"] = min(values[f"hold_us_bit{number}"] for number in range(1, len(bits) + 1))
+    values["supply_current_ua"] = max(values[f"supply_current_ua_bit{number}"] for number in range(1, len(bits) + 1))
+
+    # a bit that never passes vdd/2 takes the whole bit as its latency, so that its limit fails
+    for level, name, verb in ((1, "rise_latency_us", "rises above"), (0, "fall_latency_us", "falls below")):
+        latencies = []
+        for number, entry in enumerate(bits, 1):
+            if entry["level"] != level:
+                continue
+            latency = entry["latency"]
+            if latency is None:
+                notes.append(f"bit {number} ({level}) never {verb} vdd/2 in its window, "
+                             f"so its latency is the bit time")
+                latency = bit
+            latencies.append(latency)
+        if latencies:
+            values[name] = 1e6 * max(latencies)
+
+    values["extra_transitions"] = max(0, transitions(out, vdd / 2) - pattern_changes(pattern))
+    return values, notes
+
+
+def format_figure(value):
+    # fixed point, because signoff takes a tiny figure in exponent form for one missing its unit prefix
+    if isinstance(value, int):
+        return str(value)
+    return f"{value + 0.0:.3f}"
+
+
+# command line
+
+class Parser(argparse.ArgumentParser):
+    # one line on stderr for a usage fault, as for a bad waveform
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def positive(text):
+    if "_" in text:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) and value > 0 else None
+
+
+def parse_arguments(argv):
+    parser = Parser(prog="tran", description="Figures of the demodulator's transient run.")
+    parser.add_argument("file", nargs="?", type=Path,
+                        help=f"waveform written by wrdata (default $SIGNOFF_DIR/{FILE_NAME})")
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"),
+                        help="supply of the corner in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--bit-us", default=str(BIT_US), help=f"bit time in us (default {BIT_US})")
+    parser.add_argument("--pattern", default=PATTERN, help=f"bits of the run, first bit first (default {PATTERN})")
+    arguments = parser.parse_args(argv)
+
+    if arguments.file is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            parser.error("SIGNOFF_DIR is not set and no waveform file was given")
+        arguments.file = Path(os.environ["SIGNOFF_DIR"]) / FILE_NAME
+
+    if not arguments.vdd:
+        parser.error(f"{arguments.file}: no supply, because SIGNOFF_VDD is not set and --vdd was not given")
+    vdd = positive(arguments.vdd)
+    if vdd is None:
+        parser.error(f"{arguments.file}: supply {arguments.vdd!r} is not a positive number")
+    arguments.vdd = vdd
+
+    bit_us = positive(arguments.bit_us)
+    if bit_us is None:
+        parser.error(f"{arguments.file}: bit time {arguments.bit_us!r} is not a positive number of us")
+    arguments.bit = bit_us / 1e6
+
+    if not arguments.pattern or set(arguments.pattern) - {"0", "1"}:
+        parser.error(f"{arguments.file}: pattern {arguments.pattern!r} is not a string of 0 and 1")
+    return arguments
+
+
+def main(argv):
+    arguments = parse_arguments(argv[1:])
+
+    try:
+        waveform = read_waveform(arguments.file)
+        values, notes = figures(waveform["time"], waveform["v(out)"], waveform["i(vsupply)"],
+                                arguments.vdd, arguments.bit, arguments.pattern)
+    except WaveformError as error:
+        print(f"tran: {arguments.file}: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"tran: {arguments.file}: {note}", file=sys.stderr)
+    for name, value in values.items():
+        print(f"{name} = {format_figure(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
