@@ -65,7 +65,7 @@ sizes: gmid
 	$(PYTHON) -m receivercells.gmid.sizing --doc doc/generated --run "make sizes, $$(date +%F)"
 
 # tran at the crossings of the operating ranges, outside ci, into doc/reports/crossings.rst
-crossings: build
+crossings: venv netlist
 	$(PYTHON) -m receivercells.studies.crossings
 
 # unit tests; the budget and sizing tests read the tables of make gmid

@@ -87,13 +87,16 @@ Faults
        offset 5 s, psrr 10 s). Benches start from the DC operating point,
        Monte Carlo runs at two typical corners and the MiM capacitor is drawn
        as few large units.
-     - ``make test`` and .ci/run print the time of each stage. The budget per
-       bench applies once the demodulator benches exist
-       (``ask_demodulator:spec:*``). With 28 primitive cells, three
-       benches and five planted faults, the sign-off stage of both
-       configurations took 80 s and the whole of .ci/run 150 s on two cores
-       (clean clone of commit 894ec97 with an empty HOME, pinned to two cores
-       with taskset, 2026-12-23).
+     - In part. ``make test`` and .ci/run print the time of each stage. The
+       tran bench starts from the DC operating point, and one run on the
+       schematic took 2.2 s on one thread (ss_0C_2v8) against its share of
+       30 s after extraction, so its ``minutes`` is 1. On a clean clone of
+       commit 7883c56 with an empty HOME, pinned to two cores with taskset
+       (2026-12-23), .ci/run took 285 s: venv 12 s, build 1 s, gm/ID tables
+       78 s, pytest 86 s, ring check 1 s and the sign-off of both
+       configurations 107 s. The extracted benches and their times wait for
+       the layout (pending row ``ask_demodulator:spec:bit_hold``), and the
+       ripple, offset and psrr benches for their own rows.
    * - 4
      - The worst corners are sf and fs, not ss. At 0 C the NMOS VGS is
        0.938 V at fs against 0.907 V at ss, and the PMOS VSG is 1.101 V at sf
