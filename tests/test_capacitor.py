@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from receivercells import rules
+from receivercells.corners import library_lines
 from receivercells.library import CAPACITORS, CELLS
 from receivercells.measure.capacitor import REQUESTED_PF
 from receivercells.primitives.capacitor import capacitor, grid_shape, plan, unit_value
@@ -147,10 +148,10 @@ def test_largest_array_by_hand_against_extraction(tmp_path):
     assert extract.returncode == 0, extract.stdout + extract.stderr
     netlist = ROOT / "build/extracted/capacitor_large.spice"
     deck = tmp_path / "hand.sp"
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = "\n".join(library_lines("tt"))
     deck.write_text(
         "capacitor_large against its hand value\n"
-        f".lib {library} tt\n"
+        f"{library}\n"
         f".include {netlist}\n"
         "x1 top 0 capacitor_large\n"
         "v1 top 0 dc 1 ac 1\n"
