@@ -1,5 +1,4 @@
 import random
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ from receivercells.library import CELLS, PAIRS, RINGS
 from receivercells.primitives.drawing import Drawing
 from receivercells.primitives.guard_ring import RING, RING_GAP, draw_ring
 from receivercells.primitives.pair import pair
+from faulted import patched_copy
 from layout import Nets
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -346,11 +346,7 @@ def test_command_line(tmp_path):
 
 
 def test_cut_ring_segment_fault_fails(tmp_path):
-    tree = tmp_path / "copy"
-    shutil.copytree(ROOT / "receivercells", tree / "receivercells",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests/faults/cut_ring_segment.patch"
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tree, check=True)
+    tree = patched_copy(tmp_path / "copy", "cut_ring_segment.patch")
     subprocess.run([sys.executable, "-m", "receivercells.build", "--out", str(tmp_path / "gds"),
                     "ring_ptap_small", "ring_nwell_small"], cwd=tree, check=True,
                    capture_output=True)

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ import pytest
 from receivercells.library import CELLS
 from receivercells.primitives.device import widest_finger
 from receivercells.primitives.pair import pair
+from faulted import patched_copy
 from layout import Nets, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -116,11 +116,7 @@ def test_smallest_legal_pair_draws():
 
 
 def test_single_finger_fault_unbalances_the_drains(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "receivercells", copy / "receivercells",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests/faults/single_finger_abba.patch"
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    copy = patched_copy(tmp_path / "copy", "single_finger_abba.patch")
     script = (
         "import sys; sys.path[:0] = [sys.argv[1], sys.argv[2]]\n"
         "from receivercells.library import CELLS\n"

@@ -180,15 +180,20 @@ def test_sizes_round_trip(tmp_path, devices):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "lacks"),
+    ("", "no device entries"),
     ("[m1\nkind = 1", "not TOML"),
     ('[m1]\npart = "comparator"\nrole = "x"\nkind = "resistor"\nfinger_width = 1.0\nlength = 1.0\nfingers = 2',
      "unknown kind"),
-    ('[m1]\npart = "comparator"\nrole = "x"\nkind = "nfet"\nlength = 1.0\nfingers = 2', "incomplete"),
+    ('[m1]\npart = "comparator"\nrole = "x"\nkind = "nfet"\nlength = 1.0\nfingers = 2', "finger_width is missing"),
     ('[m1]\npart = "comparator"\nrole = "x"\nkind = "nfet"\nfinger_width = "wide"\nlength = 1.0\nfingers = 2',
-     "garbled"),
+     "not a positive number"),
+    ('[m1]\npart = "comparator"\nkind = "nfet"\nfinger_width = 1.0\nlength = 1.0\nfingers = 2', "no role"),
     ('[m7]\npart = "comparator"\nrole = "x"\nkind = "nfet"\nfinger_width = 1.0\nlength = 1.0\nunit = "m6"\n'
-     'units = 10', "no unit device"),
+     'units = 10', "not an entry"),
+    ('[c]\npart = "ask_demodulator"\nrole = "x"\nkind = "cap_mim_m3_1"\nvalue_pf = -1.0\nunit_width = 28.0\n'
+     'unit_length = 28.0\nunits = 6', "value_pf is not a positive number"),
+    ('[m1]\npart = "comparator"\nrole = "x"\nkind = "nfet"\nfinger_width = 1.0\nlength = 1.0\nfingers = 2',
+     "lacks m2"),
 ])
 def test_garbled_sizes_fail(tmp_path, text, message):
     path = tmp_path / "sizes.toml"

@@ -12,13 +12,13 @@ import sys
 import tomllib
 from dataclasses import dataclass, field, replace
 
+from receivercells.checks.sizes import positive, read_entries
 from receivercells.gmid import hand
 from receivercells.gmid.lookup import OutOfTable, TableError, open_table
 from receivercells.primitives import capacitor
 from receivercells.corners import kit_root
 
 SIZES = pathlib.Path("design/ask_demodulator_sizes.toml")
-KINDS = ("nfet", "pfet", "cap_mim_m3_1")
 FINGER_STEP = 0.05
 PAIR_STEP = 4
 
@@ -676,6 +676,7 @@ def budget(design, tables, devices):
 # sizes file
 
 def read_sizes(path=SIZES):
+    """The devices of a sizes file, refused on the first file fault that the netlist check finds."""
     path = pathlib.Path(path)
     try:
         raw = tomllib.loads(path.read_text())
@@ -683,37 +684,24 @@ def read_sizes(path=SIZES):
         raise SizingError(f"cannot read {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path} is not TOML: {error}") from None
+    entries, faults = read_entries(raw)
+    for name, entry in raw.items():
+        if isinstance(entry, dict) and not isinstance(entry.get("role"), str):
+            faults.append(f"sizes: {name} has no role")
+        if isinstance(entry, dict) and entry.get("kind") == "cap_mim_m3_1" and positive(entry, "value_pf") is None:
+            faults.append(f"sizes: {name}.value_pf is not a positive number")
+    if faults:
+        raise SizingError(f"{path}: {'; '.join(faults)}")
+
     devices = {}
     for name, entry in raw.items():
-        if not isinstance(entry, dict):
-            raise SizingError(f"{path}: {name} is not a table")
-        try:
-            if entry.get("kind") == "cap_mim_m3_1":
-                devices[name] = Capacitor(float(entry["value_pf"]), float(entry["unit_width"]),
-                                          float(entry["unit_length"]), int(entry["units"]),
-                                          entry["part"], entry["role"])
-                continue
-            if entry.get("kind") not in KINDS:
-                raise SizingError(f"{path}: {name} has unknown kind {entry.get('kind')!r}")
-            unit = entry.get("unit", "")
-            if unit:
-                fingers = None
-                units = int(entry["units"])
-            else:
-                fingers = int(entry["fingers"])
-                units = 0
+        if entry["kind"] == "cap_mim_m3_1":
+            devices[name] = Capacitor(float(entry["value_pf"]), float(entry["unit_width"]),
+                                      float(entry["unit_length"]), entry["units"], entry["part"], entry["role"])
+        else:
             devices[name] = Device(entry["kind"], float(entry["finger_width"]), float(entry["length"]),
-                                   fingers or 0, entry["part"], entry["role"], unit, units)
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: {name} is incomplete or garbled ({error})") from None
-
-    # a device of units takes its fingers from its unit
-    for name, device in list(devices.items()):
-        if isinstance(device, Device) and device.unit:
-            unit = devices.get(device.unit)
-            if not isinstance(unit, Device) or unit.unit:
-                raise SizingError(f"{path}: {name} names {device.unit!r}, which is no unit device")
-            devices[name] = replace(device, fingers=unit.fingers * device.units)
+                                   entries[name.lower()].count, entry["part"], entry["role"],
+                                   entry.get("unit", ""), entry.get("units", 0))
     missing = [name for name in ORDER if name not in devices]
     if missing:
         raise SizingError(f"{path} lacks {', '.join(missing)}")

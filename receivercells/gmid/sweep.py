@@ -13,11 +13,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from receivercells.corners import CornerError, kit_root, library_lines, passives_of
+from receivercells.corners import PROCESSES, CornerError, kit_root, library_lines, passives_of
 from receivercells.gmid.lookup import table_file, write_table
 from receivercells.primitives.device import MODEL
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CORNERS = PROCESSES
 TEMPERATURES = (0, 27, 85)
 WIDTH = 5.0
 FINGERS = 1
