@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CONFIGS := $(filter signoff/primitives.toml,$(CONFIGS)) $(filter-out signoff/primitives.toml,$(CONFIGS))
 
-.PHONY: all venv build netlist pictures gmid sizes crossings pytest ring-check ring-check-built signoff signoff-configs test pending clean
+.PHONY: all venv build netlist pictures gmid sizes crossings mc offset-margin i1-mismatch prbs figures pytest ring-check ring-check-built signoff signoff-configs test pending clean
 
 all: build
 
@@ -34,20 +34,24 @@ build: venv netlist
 NETLIST := build/netlist/ask_demodulator.spice
 
 # xschem can exit 1 without a netlist when HOME has no .xschem folder, and runs started in the
-# same second can cut a hierarchical netlist short unless undo is kept in memory
+# same second can cut a hierarchical netlist short unless undo is kept in memory; the netlist is
+# written beside its place and renamed, so that a simulation reading it never sees half a file
+NETLIST_NEW := $(NETLIST).new
+
 netlist:
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/xschem" || { echo "netlist: no \$$PDK_ROOT/sky130A/libs.tech/xschem (PDK_ROOT='$$PDK_ROOT')" >&2; exit 1; }
 	@mkdir -p $(dir $(NETLIST)) "$$HOME/.xschem"
-	@rm -f $(NETLIST)
+	@rm -f $(NETLIST_NEW)
 	xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
-		-o $(dir $(NETLIST)) -N $(notdir $(NETLIST)) schematic/ask_demodulator.sch || { rm -f $(NETLIST); exit 1; }
+		-o $(dir $(NETLIST)) -N $(notdir $(NETLIST_NEW)) schematic/ask_demodulator.sch || { rm -f $(NETLIST) $(NETLIST_NEW); exit 1; }
 	@for cell in ask_demodulator comparator; do \
 		awk -v cell=$$cell '$$1 == ".subckt" && $$2 == cell { inside = 1; next } \
 			inside && $$1 == ".ends" { closed = 1; exit } \
 			inside && /^[A-Za-z]/ { devices++ } \
-			END { exit !(closed && devices) }' $(NETLIST) 2>/dev/null || \
-		{ echo "netlist: subcircuit $$cell is missing, empty or cut short in $(NETLIST)" >&2; rm -f $(NETLIST); exit 1; }; \
+			END { exit !(closed && devices) }' $(NETLIST_NEW) 2>/dev/null || \
+		{ echo "netlist: subcircuit $$cell is missing, empty or cut short in $(NETLIST_NEW)" >&2; rm -f $(NETLIST) $(NETLIST_NEW); exit 1; }; \
 	done
+	@mv -f $(NETLIST_NEW) $(NETLIST)
 
 # pictures of the layouts for the reference manual, from a fresh build so that no picture
 # of a cell that has left the library survives
@@ -64,9 +68,35 @@ gmid: venv
 sizes: gmid
 	$(PYTHON) -m receivercells.gmid.sizing --doc doc/generated --run "make sizes, $$(date +%F)"
 
-# tran at the crossings of the operating ranges, outside ci, into doc/reports/crossings.rst
+# tran and ripple at the crossings of the operating ranges, outside ci, into doc/reports/crossings.rst
 crossings: venv netlist
-	$(PYTHON) -m receivercells.studies.crossings
+	$(PYTHON) -m receivercells.studies.crossings $(STUDY_CORES)
+
+# studies outside ci, each into its report in doc/reports; CORES=n shares the machine
+RUNS ?= 200
+SEED ?= 1
+STUDY_CORES = $(if $(CORES),--cores $(CORES))
+
+# offset over more samples, a draw of its own for each seed
+mc: venv netlist
+	$(PYTHON) -m receivercells.studies.mc --runs $(RUNS) --seed $(SEED) $(STUDY_CORES)
+
+# tran and ripple with vthr moved by three sigma of the last make mc
+offset-margin: venv netlist
+	$(PYTHON) -m receivercells.studies.offset_margin $(STUDY_CORES)
+
+# tran with mismatch at the corners of the slowest fall
+i1-mismatch: venv netlist
+	$(PYTHON) -m receivercells.studies.i1_mismatch $(STUDY_CORES)
+
+# a 32-bit pseudo-random pattern
+prbs: venv netlist
+	$(PYTHON) -m receivercells.studies.prbs $(STUDY_CORES)
+
+# tables of every row at every corner from the last signoff run of the demodulator
+figures: venv
+	@test -n "$(RUN)" || { echo 'figures: name the signoff run, as in RUN="signoff run signoff/ask_demodulator.toml, 2026-12-23"' >&2; exit 1; }
+	$(PYTHON) -m receivercells.figures --run "$(RUN)"
 
 # unit tests; the budget and sizing tests read the tables of make gmid
 pytest: venv

@@ -1,19 +1,31 @@
+from pathlib import Path
+
 import pytest
 
 from receivercells.studies import crossings
 
+ROOT = Path(__file__).resolve().parents[1]
+
 FIGURES = dict(hold_us=1300.0, supply_current_ua=3.8, rise_latency_us=20.0, fall_latency_us=120.0,
                extra_transitions=0.0)
+RIPPLE = dict(hold_us_bit1=1400.0, hold_us_bit2=1260.0, hold_us_bit3=1410.0, hold_us=1260.0, bit_errors=0.0,
+              extra_transitions=0.0)
+DEFAULTS = {"tran": FIGURES, "ripple": RIPPLE}
 
 
-def line(corner, phase=None, **changes):
-    figures = dict(FIGURES, **changes)
+def line(corner, phase=None, bench="tran", **changes):
+    figures = dict(DEFAULTS[bench], **changes)
     where = corner if phase is None else f"{corner} phase={phase:g}"
-    return f"tran {where}: " + ", ".join(f"{name}={value:g}" for name, value in figures.items())
+    return f"{bench} {where}: " + ", ".join(f"{name}={value:g}" for name, value in figures.items())
 
 
-def runs(*values, figure="hold_us"):
-    return [crossings.Run(f"c{index}", 0.0, dict(FIGURES, **{figure: value})) for index, value in enumerate(values)]
+def both(corner, phase=None, **changes):
+    return line(corner, phase, "tran", **changes) + "\n" + line(corner, phase, "ripple", **changes)
+
+
+def runs(*values, figure="hold_us", bench="tran"):
+    return [crossings.Run(f"c{index}", 0.0, dict(DEFAULTS[bench], **{figure: value}), bench=bench)
+            for index, value in enumerate(values)]
 
 
 @pytest.fixture(scope="module")
@@ -21,18 +33,22 @@ def bounds():
     return crossings.limits()
 
 
-def bound(bounds, figure):
-    return next(limit for limit in bounds if limit.figure == figure)
+def bound(bounds, figure, bench="tran"):
+    return next(limit for limit in bounds if limit.figure == figure and limit.bench == bench)
 
 
 # the limits come from the locked specification
 
 def test_limits_are_the_specification_rows(bounds):
-    found = {limit.figure: (limit.sense, limit.bound, limit.gates) for limit in bounds}
-    assert found["hold_us"] == ("min", 1000, True)
-    assert found["supply_current_ua"] == ("max", 5, True)
-    assert found["rise_latency_us"] == ("max", 148.1, False)
-    assert found["extra_transitions"] == ("max", 0, True)
+    found = {(limit.bench, limit.figure): (limit.sense, limit.bound, limit.gates) for limit in bounds}
+    assert found[("tran", "hold_us")] == ("min", 1000, True)
+    assert found[("tran", "supply_current_ua")] == ("max", 5, True)
+    assert found[("tran", "rise_latency_us")] == ("max", 148.1, False)
+    assert found[("tran", "extra_transitions")] == ("max", 0, True)
+    assert found[("ripple", "hold_us")] == ("min", 1000, True)
+    assert found[("ripple", "bit_errors")] == ("max", 0, True)
+    assert found[("ripple", "extra_transitions")] == ("max", 0, True)
+    assert len(bounds) == 7
 
 
 @pytest.mark.parametrize("text", ["", "kind = \"analog\"", "[[spec\n"])
@@ -48,34 +64,130 @@ def test_missing_limits_fail(tmp_path):
         crossings.limits(tmp_path / "absent.toml")
 
 
-# parsing what signoff sim prints
-
-def test_parse_reads_every_run():
-    text = "\n".join([line("a"), "row bit_hold, met on the schematic", line("b", 0.785398, hold_us=1200)])
-    parsed = crossings.parse(text, [("a", 0.0), ("b", 0.785398)])
-    assert [run.corner for run in parsed] == ["a", "b"]
-    assert parsed[1].figures["hold_us"] == 1200
+LOCKED = (ROOT / crossings.LIMITS).read_text()
 
 
-@pytest.mark.parametrize("text, message", [
-    (line("a"), "no figures for b"),
-    (line("a") + "\n" + line("a"), "printed twice"),
-    (line("a") + "\n" + line("b") + "\n" + line("c"), "not asked for"),
-    ("tran a: hold_us=fast", "unparsed"),
-    (line("a").replace(", extra_transitions=0", ""), "lacks extra_transitions"),
-    (line("a", hold_us=float("nan")), "not finite"),
+@pytest.mark.parametrize("cut, message", [
+    ("ripple_bit_errors", "no ripple rows"),
+    ("ripple_extra_transitions", "no ripple rows"),
+    ("bit_hold", "no tran rows"),
 ])
-def test_parse_refuses_missing_or_garbled_runs(text, message):
+def test_limits_without_a_ripple_row_fail(tmp_path, cut, message):
+    blocks = LOCKED.split("[[spec]]")
+    kept = [block for block in blocks if f'name = "{cut}"' not in block]
+    assert len(kept) == len(blocks) - 1
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]]".join(kept))
     with pytest.raises(crossings.StudyError, match=message):
-        crossings.parse(text, [("a", 0.0), ("b", 0.0)] if "no figures" in message or "not asked" in message
-                        else [("a", 0.0)])
+        crossings.limits(path)
+
+
+def test_ripple_hold_follows_the_bit_hold_row(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LOCKED.replace("min = 1000", "min = 1100"))
+    assert bound(crossings.limits(path), "hold_us", "ripple").bound == 1100
+
+
+def test_bit_hold_without_a_min_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LOCKED.replace("min = 1000", "max = 1000"))
+    with pytest.raises(crossings.StudyError, match="no row bit_hold with a min"):
+        crossings.limits(path)
+
+
+def test_garbled_bound_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LOCKED.replace("min = 1000", 'min = "1000"'))
+    with pytest.raises(crossings.StudyError, match="not a number"):
+        crossings.limits(path)
+
+
+# reading the runs back from their folders
+
+def write_run(out, bench, corner, phase=None, **changes):
+    name = corner if phase is None else f"{corner}_phase_{phase:g}" if phase else f"{corner}_phase_0.0"
+    folder = out / "spec" / bench / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("No. of Data Rows : 9155\n")
+    figures = dict(DEFAULTS[bench], **changes)
+    (folder / "post.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items()
+                                             if value is not None))
+    return folder
+
+
+def write_both(out, corner, phase=None, **changes):
+    write_run(out, "tran", corner, phase, **changes)
+    write_run(out, "ripple", corner, phase, **changes)
+
+
+def test_gather_reads_every_run(tmp_path):
+    write_both(tmp_path, "a")
+    write_run(tmp_path, "tran", "b", hold_us=1200)
+    write_run(tmp_path, "ripple", "b", bit_errors=1)
+    found = crossings.gather(tmp_path, ("a", "b"), (0.0,))
+    assert [(run.bench, run.corner) for run in found] == [("tran", "a"), ("tran", "b"), ("ripple", "a"),
+                                                          ("ripple", "b")]
+    assert found[1].figures["hold_us"] == 1200
+    assert found[3].figures["bit_errors"] == 1
+    assert found[2].figures["hold_us_bit2"] == 1260
+    assert not found[0].swept
+
+
+def test_gather_keeps_full_precision(tmp_path):
+    # signoff sim prints five digits, which would read 999.996 us as a pass
+    write_both(tmp_path, "a", hold_us=999.996)
+    found = crossings.gather(tmp_path, ("a",), (0.0,))
+    assert found[0].figures["hold_us"] == 999.996
+    assert not bound(crossings.limits(), "hold_us").holds(found[0].figures["hold_us"])
+
+
+def test_gather_reads_phases(tmp_path):
+    for phase in crossings.PHASES:
+        write_both(tmp_path, "ff_0C_2v0", phase)
+    found = crossings.gather(tmp_path, ("ff_0C_2v0",), crossings.PHASES)
+    assert [run.phase for run in found if run.bench == "ripple"] == list(crossings.PHASES)
+    assert all(run.swept for run in found)
+
+
+@pytest.mark.parametrize("build, message", [
+    (lambda out: write_both(out, "a"), "holds 1 runs of tran, not 2"),
+    (lambda out: (write_both(out, "a"), write_run(out, "tran", "b")), "holds 1 runs of ripple, not 2"),
+    (lambda out: (write_both(out, "a"), write_both(out, "b"), write_both(out, "c")), "no corner"),
+    (lambda out: (write_both(out, "a"), write_both(out, "b", extra_transitions=None)),
+     "printed no figure: b \\(extra_transitions\\)"),
+    (lambda out: (write_both(out, "a"), write_run(out, "tran", "b"), write_run(out, "ripple", "b", bit_errors=None)),
+     "printed no figure: b \\(bit_errors\\)"),
+    (lambda out: (write_both(out, "a"), write_both(out, "b", hold_us="fast")), "printed no figure"),
+    (lambda out: (write_both(out, "a"), write_both(out, "b", hold_us="1.2.3")), "not a number"),
+    (lambda out: (write_both(out, "a"), write_both(out, "b", hold_us="nan")), "hold_us is nan"),
+])
+def test_gather_refuses_missing_or_garbled_runs(tmp_path, build, message):
+    build(tmp_path)
+    with pytest.raises(crossings.StudyError, match=message):
+        crossings.gather(tmp_path, ("a", "b"), (0.0,))
+
+
+def test_ripple_run_missing_fails(tmp_path):
+    write_both(tmp_path, "a", 0.785398)
+    write_run(tmp_path, "tran", "b", 0.785398)
+    write_run(tmp_path, "ripple", "b", 1.5708)
+    with pytest.raises(crossings.StudyError, match="no ripple run of b at phase 0.785398"):
+        crossings.gather(tmp_path, ("a", "b"), (0.785398,))
+
+
+def test_phase_not_asked_for_fails(tmp_path):
+    write_both(tmp_path, "a", 0.785398)
+    write_both(tmp_path, "a", 1.5708)
+    with pytest.raises(crossings.StudyError, match="no tran run of a at phase 3.14159"):
+        crossings.gather(tmp_path, ("a",), (0.785398, 3.14159))
 
 
 # worst picks in both orders
 
 @pytest.mark.parametrize("values, corner", [((1100.0, 1300.0), "c0"), ((1300.0, 1100.0), "c1")])
-def test_least_hold_is_picked(bounds, values, corner):
-    assert crossings.worst(runs(*values), bound(bounds, "hold_us")).corner == corner
+@pytest.mark.parametrize("bench", ["tran", "ripple"])
+def test_least_hold_is_picked(bounds, values, corner, bench):
+    assert crossings.worst(runs(*values, bench=bench), bound(bounds, "hold_us", bench)).corner == corner
 
 
 @pytest.mark.parametrize("values, corner", [((4.5, 3.5), "c0"), ((3.5, 4.5), "c1")])
@@ -84,26 +196,61 @@ def test_greatest_current_is_picked(bounds, values, corner):
         == corner
 
 
+@pytest.mark.parametrize("figure", ["bit_errors", "extra_transitions"])
+@pytest.mark.parametrize("values, corner", [((2.0, 1.0), "c0"), ((1.0, 2.0), "c1")])
+def test_most_ripple_errors_are_picked(bounds, figure, values, corner):
+    assert crossings.worst(runs(*values, figure=figure, bench="ripple"), bound(bounds, figure, "ripple")).corner \
+        == corner
+
+
+def test_worst_looks_at_its_own_bench(bounds):
+    # a tran run's short hold is no ripple run's
+    mixed = runs(900.0) + runs(1200.0, 1100.0, bench="ripple")
+    limit = bound(bounds, "hold_us", "ripple")
+    assert crossings.worst(mixed, limit).bench == "ripple"
+    assert crossings.worst(mixed, limit).figures["hold_us"] == 1100.0
+    rows = crossings.judge(mixed, [limit])
+    assert rows[0][3] == []
+    with pytest.raises(crossings.StudyError, match="no ripple runs"):
+        crossings.worst(runs(1200.0), limit)
+
+
 # a case just past each limit
 
-@pytest.mark.parametrize("figure, inside, past", [
-    ("hold_us", 1000.0, 999.999),
-    ("supply_current_ua", 5.0, 5.001),
-    ("extra_transitions", 0.0, 1.0),
-    ("rise_latency_us", 148.1, 148.2),
+@pytest.mark.parametrize("bench, figure, inside, past", [
+    ("tran", "hold_us", 1000.0, 999.999),
+    ("tran", "supply_current_ua", 5.0, 5.001),
+    ("tran", "extra_transitions", 0.0, 1.0),
+    ("tran", "rise_latency_us", 148.1, 148.2),
+    ("ripple", "hold_us", 1000.0, 999.999),
+    ("ripple", "bit_errors", 0.0, 1.0),
+    ("ripple", "extra_transitions", 0.0, 1.0),
 ])
-def test_just_past_each_limit(bounds, figure, inside, past):
-    limit = bound(bounds, figure)
+def test_just_past_each_limit(bounds, bench, figure, inside, past):
+    limit = bound(bounds, figure, bench)
     assert crossings.holds(limit, inside)
     assert not crossings.holds(limit, past)
-    rows = crossings.judge(runs(inside, past, figure=figure), [limit])
+    rows = crossings.judge(runs(inside, past, figure=figure, bench=bench), [limit])
     assert [run.corner for run in rows[0][3]] == ["c1"]
+    assert limit.margin(rows[0][2]) < 0
 
 
-def test_report_names_the_run_and_the_verdict(bounds):
-    sample = runs(1300.0, 1200.0)
+# the report
+
+def test_report_names_the_run_the_benches_and_the_verdict(bounds):
+    sample = runs(1300.0, 1200.0) + runs(1250.0, 1350.0, bench="ripple")
     text = crossings.report(sample, crossings.judge(sample, bounds), "make crossings, test")
     assert text.startswith(".. generated by make crossings")
     assert '"make crossings, test"' in text and "every gating figure holds" in text
-    failing = runs(1300.0, 900.0)
+    assert "The tran and ripple benches were run on the schematic at 2 crossings" in text
+    assert ".. list-table:: tran bench" in text and ".. list-table:: ripple bench" in text
+    assert "   * - ripple\n     - hold_us\n     - at least 1000\n     - 1250\n     - 250\n     - c0\n     - 0" in text
+
+    failing = runs(1300.0) + runs(0.0, 1.0, figure="bit_errors", bench="ripple")
     assert "a gating figure fails" in crossings.report(failing, crossings.judge(failing, bounds), "x")
+
+
+def test_stretch_miss_does_not_fail_the_report(bounds):
+    sample = runs(160.0, figure="rise_latency_us") + runs(1300.0, bench="ripple")
+    text = crossings.report(sample, crossings.judge(sample, bounds), "x")
+    assert "every gating figure holds" in text and "(stretch)" in text

@@ -1,8 +1,4 @@
-import os
-import re
 import shutil
-import subprocess
-import sys
 from collections import Counter
 from pathlib import Path
 
@@ -11,12 +7,12 @@ import pytest
 
 from receivercells.measure.tran import (WaveformError, bit_figures, main, pattern_changes, read_waveform,
                                         transitions)
+from tests.benches import FIXED_POINT as FIGURE, assert_fails, call_script, fixed_point_figures as figures, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/tran"
 BIT_US = 1464
 VDD = 2.0
-FIGURE = re.compile(r"(\w+) = (-?\d+(?:\.\d+)?)")
 
 
 @pytest.fixture(autouse=True)
@@ -88,40 +84,17 @@ def steps(values_ua, bit_us=BIT_US):
 # running the script
 
 def call(capsys, *args):
-    try:
-        status = main(["tran", *map(str, args)])
-    except SystemExit as exit:
-        status = exit.code
-    out, err = capsys.readouterr()
-    return status, out, err
+    return call_script(capsys, main, "tran", *args)
 
 
 def run_module(*args, env=None):
-    environment = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
-    environment.update(env or {})
-    command = [sys.executable, "-m", "receivercells.measure.tran", *map(str, args)]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        match = FIGURE.fullmatch(line)
-        assert match, f"not a fixed-point figure line: {line!r}"
-        values[match[1]] = float(match[2])
-    return values
+    return run_script("receivercells.measure.tran", *args, env=env)
 
 
 def measure(capsys, path, *options):
     status, out, err = call(capsys, path, "--vdd", VDD, *options)
     assert status == 0, err
     return figures(out), err
-
-
-def assert_fails(status, out, err, status_expected):
-    assert status == status_expected
-    assert len(err.strip().splitlines()) == 1, err
-    assert out == ""
 
 
 # normal runs

@@ -8,13 +8,9 @@ import sys
 import numpy as np
 import pytest
 
-from receivercells.corners import library_lines
 from receivercells.gmid import sizing
-from receivercells.gmid.sweep import SPICEINIT
-from tests.benches import ROOT, figures
+from tests.benches import ROOT, build_netlist, corner_header, figures, run_deck
 from tests.conftest import SIZES
-
-NETLIST = ROOT / "build/netlist/ask_demodulator.spice"
 
 # the locked corners of the two runs, as in signoff/ask_demodulator.limits.toml
 SLOW_FALL = sizing.Corner("ss", 0, 2.8, 80e-9, "high")
@@ -23,23 +19,12 @@ TYPICAL_COLD = sizing.Corner("tt", 0, 2.0, 100e-9, "nom")
 
 @pytest.fixture(scope="module")
 def netlist():
-    result = subprocess.run(["make", "--no-print-directory", "netlist"], cwd=ROOT, capture_output=True, text=True,
-                            timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return NETLIST
+    return build_netlist()
 
 
 def run_tran(folder, corner, netlist):
     """benches/tran.sp at one corner, as signoff composes it, and the post script's figures."""
-    deck = (ROOT / "benches/tran.sp").read_text().splitlines()
-    header = library_lines(corner.process, corner.passives) + [
-        f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}", f".param ibias={corner.ibias:g}",
-        f".include {netlist}"]
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "tran.sp").write_text("\n".join(deck[:1] + header + deck[1:]) + "\n")
-    spice = subprocess.run(["ngspice", "-b", "tran.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                           env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert spice.returncode == 0, spice.stdout[-3000:] + spice.stderr[-2000:]
+    run_deck(folder, ROOT / "benches/tran.sp", corner_header(corner, netlist), timeout=600)
     post = subprocess.run([sys.executable, "-m", "receivercells.measure.tran"], cwd=ROOT, capture_output=True,
                           text=True, timeout=120,
                           env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{corner.vdd:g}"))

@@ -266,20 +266,25 @@ def positive(text):
     return value if math.isfinite(value) and value > 0 else None
 
 
-def parse_arguments(argv):
-    parser = Parser(prog="tran", description="Figures of the demodulator's transient run.")
+def waveform_parser(prog, description, file_name, supply="supply of the corner in V"):
+    """The options of a post script that reads one waveform of a bit pattern."""
+    parser = Parser(prog=prog, description=description)
     parser.add_argument("file", nargs="?", type=Path,
-                        help=f"waveform written by wrdata (default $SIGNOFF_DIR/{FILE_NAME})")
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"),
-                        help="supply of the corner in V (default $SIGNOFF_VDD)")
+                        help=f"waveform written by wrdata (default $SIGNOFF_DIR/{file_name})")
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help=f"{supply} (default $SIGNOFF_VDD)")
     parser.add_argument("--bit-us", default=str(BIT_US), help=f"bit time in us (default {BIT_US})")
     parser.add_argument("--pattern", default=PATTERN, help=f"bits of the run, first bit first (default {PATTERN})")
+    return parser
+
+
+def read_arguments(parser, argv, file_name):
+    """Arguments of a waveform_parser, checked, with vdd in V and the bit time in s."""
     arguments = parser.parse_args(argv)
 
     if arguments.file is None:
         if not os.environ.get("SIGNOFF_DIR"):
             parser.error("SIGNOFF_DIR is not set and no waveform file was given")
-        arguments.file = Path(os.environ["SIGNOFF_DIR"]) / FILE_NAME
+        arguments.file = Path(os.environ["SIGNOFF_DIR"]) / file_name
 
     if not arguments.vdd:
         parser.error(f"{arguments.file}: no supply, because SIGNOFF_VDD is not set and --vdd was not given")
@@ -296,6 +301,11 @@ def parse_arguments(argv):
     if not arguments.pattern or set(arguments.pattern) - {"0", "1"}:
         parser.error(f"{arguments.file}: pattern {arguments.pattern!r} is not a string of 0 and 1")
     return arguments
+
+
+def parse_arguments(argv):
+    parser = waveform_parser("tran", "Figures of the demodulator's transient run.", FILE_NAME)
+    return read_arguments(parser, argv, FILE_NAME)
 
 
 def main(argv):

@@ -1,15 +1,14 @@
-"""Run the tran bench at the crossings of the operating ranges and write a short report."""
+"""Run the tran and ripple benches at the crossings of the operating ranges and write a short report."""
 
 import argparse
 import datetime
 import math
-import os
 import pathlib
-import re
-import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
+
+from receivercells.studies import runs as signoff_runs
+from receivercells.studies.runs import Limit, StudyError
 
 CONFIG = pathlib.Path("signoff/studies/crossings.toml")
 LIMITS = pathlib.Path("signoff/ask_demodulator.limits.toml")
@@ -27,12 +26,14 @@ GROUPS = (
     (("ff_0C_2v0", "ff_85C_2v0"), PHASES),
 )
 
-FIGURES = ("hold_us", "supply_current_ua", "rise_latency_us", "fall_latency_us", "extra_transitions")
-LINE = re.compile(r"^tran (\S+)(?: phase=(\S+))?: (.*)$")
+# the figures that every run of a bench must print, in the order of the report's tables
+FIGURES = {
+    "tran": ("hold_us", "supply_current_ua", "rise_latency_us", "fall_latency_us", "extra_transitions"),
+    "ripple": ("hold_us_bit1", "hold_us_bit2", "hold_us_bit3", "hold_us", "bit_errors", "extra_transitions"),
+}
+BENCHES = tuple(FIGURES)
 
-
-class StudyError(Exception):
-    pass
+HOLD_ROW = "bit_hold"
 
 
 @dataclass(frozen=True)
@@ -41,81 +42,66 @@ class Run:
     phase: float
     figures: dict
     swept: bool = False
-
-
-@dataclass(frozen=True)
-class Limit:
-    figure: str
-    bound: float
-    sense: str
-    row: str
-    gates: bool
+    bench: str = "tran"
 
 
 def limits(path=LIMITS):
-    """The bounds of the tran rows, read from the locked specification."""
-    try:
-        spec = tomllib.loads(pathlib.Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"cannot read the limits {path}: {error}") from None
-    found = []
-    for row in spec.get("spec", []):
-        bench, _, figure = row.get("figure", "").partition(".")
-        if bench != "tran":
-            continue
-        for sense in ("min", "max"):
-            if sense in row:
-                found.append(Limit(figure, float(row[sense]), sense, row["name"], not row.get("stretch", False)))
+    """The bounds of the tran and ripple rows, read from the locked specification."""
+    rows = signoff_runs.limits(path)
+    found = [limit for limit in rows.values() if limit.bench == "tran"]
     if not {limit.figure for limit in found} >= {"hold_us", "supply_current_ua"}:
         raise StudyError(f"{path} has no tran rows for hold_us and supply_current_ua")
 
     # the pattern itself has three transitions, so any more is a glitch of the output
-    found.append(Limit("extra_transitions", 0, "max", "three transitions of the pattern", True))
+    found.append(Limit("three transitions of the pattern", "tran", "extra_transitions", 0.0, "max", True))
+
+    ripple = [limit for limit in rows.values() if limit.bench == "ripple"]
+    if not {limit.figure for limit in ripple} >= {"bit_errors", "extra_transitions"}:
+        raise StudyError(f"{path} has no ripple rows for bit_errors and extra_transitions")
+
+    # the ripple bench is held to the same hold of a bit as the tran bench
+    hold = rows.get(HOLD_ROW)
+    if hold is None or hold.sense != "min" or hold.figure != "hold_us":
+        raise StudyError(f"{path} has no row {HOLD_ROW} with a min for hold_us")
+    ripple.append(Limit(HOLD_ROW, "ripple", "hold_us", hold.bound, "min", hold.gates))
+    return found + ripple
+
+
+def gather(out, corners, phases, benches=BENCHES):
+    """The runs of one signoff sim, read at full precision from their folders; every corner must have run
+    once at every phase for each bench, and printed every figure of its bench."""
+    swept = len(phases) > 1 or phases[0] != 0
+    found = []
+    for bench in benches:
+        runs = signoff_runs.collect(out, bench, list(corners), ("phase",) if swept else (),
+                                    expected=len(corners) * len(phases))
+        signoff_runs.require(runs, FIGURES[bench])
+        keyed = {}
+        for run in runs:
+            phase = dict(run.at).get("phase", 0.0)
+            if run.seed is not None or (run.corner, phase) in keyed:
+                raise StudyError(f"{bench} run {run.label()} is not one of the crossings")
+            keyed[(run.corner, phase)] = run
+        for corner in corners:
+            for phase in phases:
+                run = keyed.get((corner, phase))
+                if run is None:
+                    raise StudyError(f"no {bench} run of {corner} at phase {phase:g}")
+                found.append(Run(corner, phase, run.figures, swept, bench))
     return found
 
 
-def parse(text, expected, swept=False):
-    """The runs printed by signoff sim; every expected (corner, phase) must appear once."""
-    runs = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if not match:
-            continue
-        corner, phase, rest = match.groups()
-        try:
-            phase = float(phase) if phase is not None else 0.0
-            figures = {}
-            for field in rest.split(", "):
-                name, value = field.split("=")
-                figures[name.strip()] = float(value)
-        except ValueError:
-            raise StudyError(f"unparsed run line: {line.strip()!r}") from None
-        key = (corner, phase)
-        if key in runs:
-            raise StudyError(f"run {corner} at phase {phase:g} printed twice")
-        missing = [name for name in FIGURES if name not in figures]
-        if missing:
-            raise StudyError(f"run {corner} at phase {phase:g} lacks {', '.join(missing)}")
-        if not all(math.isfinite(value) for value in figures.values()):
-            raise StudyError(f"run {corner} at phase {phase:g} has a figure that is not finite")
-        runs[key] = Run(corner, phase, figures, swept)
-    absent = [f"{corner} at phase {phase:g}" for corner, phase in expected if (corner, phase) not in runs]
-    if absent:
-        raise StudyError(f"no figures for {', '.join(absent)}")
-    extra = [f"{corner} at phase {phase:g}" for corner, phase in runs if (corner, phase) not in expected]
-    if extra:
-        raise StudyError(f"figures for runs that were not asked for: {', '.join(extra)}")
-    return [runs[key] for key in expected]
-
-
 def holds(limit, value):
-    return value >= limit.bound if limit.sense == "min" else value <= limit.bound
+    return limit.holds(value)
 
 
 def worst(runs, limit):
-    """The run with the worst value of a figure, the first of equals."""
+    """The run of the limit's bench with the worst value of its figure, the first of equals."""
+    own = [run for run in runs if run.bench == limit.bench]
+    if not own:
+        raise StudyError(f"no {limit.bench} runs to judge {limit.row}")
     pick = min if limit.sense == "min" else max
-    return pick(runs, key=lambda run: run.figures[limit.figure])
+    return pick(own, key=lambda run: run.figures[limit.figure])
 
 
 def judge(runs, bounds):
@@ -123,7 +109,8 @@ def judge(runs, bounds):
     for limit in bounds:
         run = worst(runs, limit)
         value = run.figures[limit.figure]
-        failed = [other for other in runs if not holds(limit, other.figures[limit.figure])]
+        failed = [other for other in runs
+                  if other.bench == limit.bench and not holds(limit, other.figures[limit.figure])]
         rows.append((limit, run, value, failed))
     return rows
 
@@ -135,36 +122,35 @@ def where(run):
 def report(runs, rows, name):
     verdict = "every gating figure holds" if all(not failed for limit, _, _, failed in rows if limit.gates) \
         else "a gating figure fails"
+    crossings = len({(run.corner, run.phase) for run in runs})
+    benches = [bench for bench in BENCHES if any(run.bench == bench for run in runs)]
     lines = [f".. generated by make crossings (python -m receivercells.studies.crossings) in run \"{name}\"",
              "", "Crossings", "=========", "",
-             f"The tran bench was run on the schematic at {len(runs)} crossings of the operating ranges that "
-             f"the locked corners leave out, in run \"{name}\". Result: {verdict}.", "",
-             ".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Limit", "     - Worst",
-             "     - At", "     - Runs outside"]
+             f"The {' and '.join(benches)} benches were run on the schematic at {crossings} crossings of the "
+             f"operating ranges that the locked corners leave out, in run \"{name}\". The ripple bench is the "
+             f"tran bench with 50 mVpp of 1 MHz square ripple on the supply. Result: {verdict}.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Figure", "     - Limit",
+             "     - Worst", "     - Margin", "     - At", "     - Runs outside"]
     for limit, run, value, failed in rows:
         relation = "at least" if limit.sense == "min" else "at most"
         note = "" if limit.gates else " (stretch)"
-        lines += [f"   * - {limit.figure}", f"     - {relation} {limit.bound:g}{note}", f"     - {value:g}",
-                  f"     - {where(run)}", f"     - {len(failed)}"]
-    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Run"]
-    lines += [f"     - {figure}" for figure in FIGURES]
-    for run in runs:
-        lines.append(f"   * - {where(run)}")
-        lines += [f"     - {run.figures[figure]:g}" for figure in FIGURES]
+        lines += [f"   * - {limit.bench}", f"     - {limit.figure}", f"     - {relation} {limit.bound:g}{note}",
+                  f"     - {value:g}", f"     - {limit.margin(value):g}", f"     - {where(run)}",
+                  f"     - {len(failed)}"]
+    for bench in benches:
+        lines += ["", f".. list-table:: {bench} bench", "   :header-rows: 1", "", "   * - Run"]
+        lines += [f"     - {figure}" for figure in FIGURES[bench]]
+        for run in runs:
+            if run.bench != bench:
+                continue
+            lines.append(f"   * - {where(run)}")
+            lines += [f"     - {run.figures[figure]:g}" for figure in FIGURES[bench]]
     return "\n".join(lines) + "\n"
 
 
 def simulate(corners, phases, out, cores=None):
-    command = ["signoff", "sim", str(CONFIG), "tran", "--schematic", "--corner", ",".join(corners),
-               "--out", str(out)]
-    if len(phases) > 1 or phases[0] != 0:
-        command += ["--at", "phase=" + ",".join(f"{phase:g}" for phase in phases)]
-    if cores:
-        command += ["-j", str(cores)]
-    result = subprocess.run(command, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if result.returncode != 0:
-        raise StudyError(f"{' '.join(command)} exited with {result.returncode}: {result.stderr.strip()[-2000:]}")
-    return result.stdout
+    at = {"phase": phases} if len(phases) > 1 or phases[0] != 0 else None
+    return signoff_runs.simulate(CONFIG, BENCHES, out, corners=corners, at=at, cores=cores)
 
 
 def main(argv=None):
@@ -178,8 +164,9 @@ def main(argv=None):
         bounds = limits()
         runs = []
         for index, (corners, phases) in enumerate(GROUPS):
-            text = simulate(corners, phases, OUT / f"group{index + 1}", args.cores)
-            runs += parse(text, [(corner, phase) for corner in corners for phase in phases], len(phases) > 1)
+            out = OUT / f"group{index + 1}"
+            simulate(corners, phases, out, args.cores)
+            runs += gather(out, corners, phases)
         rows = judge(runs, bounds)
     except StudyError as error:
         print(f"crossings: {error}", file=sys.stderr)
@@ -188,7 +175,9 @@ def main(argv=None):
     args.report.parent.mkdir(parents=True, exist_ok=True)
     args.report.write_text(report(runs, rows, args.name))
     for limit, run, value, failed in rows:
-        print(f"{limit.figure}: worst {value:g} at {where(run)}, {len(failed)} of {len(runs)} runs outside")
+        count = sum(other.bench == limit.bench for other in runs)
+        print(f"{limit.bench} {limit.figure}: worst {value:g} at {where(run)}, margin {limit.margin(value):g}, "
+              f"{len(failed)} of {count} runs outside")
     print(f"crossings: wrote {args.report}")
     return 1 if any(failed for limit, _, _, failed in rows if limit.gates) else 0
 

@@ -1,0 +1,4 @@
+[[spec]
+name = "bit_hold"
+min = 1000
+unit = "us"

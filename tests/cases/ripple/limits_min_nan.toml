@@ -1,0 +1,5 @@
+[[spec]]
+name = "bit_hold"
+figure = "tran.hold_us"
+min = nan
+unit = "us"

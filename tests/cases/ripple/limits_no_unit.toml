@@ -1,0 +1,4 @@
+[[spec]]
+name = "bit_hold"
+figure = "tran.hold_us"
+min = 1000

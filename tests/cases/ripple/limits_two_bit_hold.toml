@@ -1,0 +1,11 @@
+[[spec]]
+name = "bit_hold"
+figure = "tran.hold_us"
+min = 1000
+unit = "us"
+
+[[spec]]
+name = "bit_hold"
+figure = "tran.hold_us"
+min = 1200
+unit = "us"
