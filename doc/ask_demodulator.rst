@@ -178,8 +178,16 @@ area of the device. receivercells/checks/sizes.py holds the netlist to the
 sizes file and refuses an ideal element, an m= on the comparator instance and
 a model that is not a kit device.
 
-Testbench
----------
+Testbenches
+-----------
+
+Every testbench is an ngspice deck in benches/ that takes the supply from the
+corner's vdd and the reference current from its ibias, fed from the vdd
+source, so the supply current includes it. The decks instantiate
+ask_demodulator and probe the comparator output as v(xdut.cmp).
+
+Transient
+~~~~~~~~~
 
 benches/tran.sp drives 1, 0, 1 at 1464 us a bit from the DC operating point
 with the carrier off: 27 kHz at 30 mVp around vdd/2 (gated by a ramp of 1 us
@@ -212,99 +220,83 @@ The crossings are interpolated between samples. The script refuses a missing,
 empty or garbled waveform, a missing column, time that runs back and a run
 that ends before its last bit (tests/test_measure_tran.py).
 
+Supply ripple
+~~~~~~~~~~~~~
+
+benches/ripple.sp is the transient bench with a square ripple of 50 mVpp at
+1 MHz with 5 ns edges on the vdd source, centred on the corner's vdd, which
+stands in for the neighbouring logic. ask and ref keep sources of their own,
+so the ripple reaches the cell through its supply alone. The deck writes out,
+vdd and hold into ripple.txt, and receivercells/measure/ripple.py prints the
+figures below. The valid levels are taken from the corner's vdd without the
+ripple.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Definition
+   * - hold_us
+     - as for the transient bench, for each bit and the shortest
+   * - bit_errors
+     - bits held for less than the limit of row bit_hold (1000 us), which the
+       script reads from the limits file
+   * - extra_transitions
+     - crossings of vdd/2 beyond the three of the pattern
+
+Offset
+~~~~~~
+
+benches/offset.sp holds ref at vdd/2 and sweeps ask in DC from 20 mV below to
+20 mV above it in steps of 0.1 mV. offset_mv is the step at which the
+comparator output crosses vdd/2, interpolated between steps by ngspice's
+meas. A positive offset means that ask must rise above ref to trip the
+comparator, which acts as a larger vthr. The comparator has no hysteresis, so
+a DC sweep is safe here, unlike on inverter A. signoff runs the bench over 40
+mismatch samples at tt_0C_2v0 and tt_85C_2v8 for row offset_sigma. A sweep
+that never crosses vdd/2 (an offset beyond 20 mV) fails its meas and voids
+the run, which signoff counts as a failure.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+benches/psrr.sp holds the comparator at its trip point with a servo. An
+ideal amplifier of gain 1 adds to ask the difference between cmp, filtered
+with a time constant of 1e9 s, and vdd/2, so the loop is closed at DC and
+open at every test frequency. ref, the servo's own reference and the ibias
+source do not move with the vdd source. Two AC runs put the stimulus on a
+source in series with ask, and two more on the vdd source, and the deck
+prints the gains at cmp and their difference in dB as psrr_27k_db and
+psrr_1meg_db.
+
 Figures on the schematic
 ------------------------
 
-The figures below are from run "signoff run signoff/ask_demodulator.toml,
-2026-12-23", on the schematic at every locked corner. One tran run took
-2.2 s on one thread (ss_0C_2v8).
+signoff runs every bench on the schematic at every locked corner, and the
+offset bench over 40 mismatch samples at each of its two corners. The tables
+are written by ``make figures`` from the values of that run. One tran run
+took 2.2 s and one ripple run 15.8 s on one thread (ss_0C_2v8 and ss_0C_2v0),
+against the shares of 30 s and 75 s that the plan gives them after
+extraction.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Corner
-     - supply_current (uA)
-     - bit_hold (us)
-     - detect_latency (us)
-   * - tt_0C_2v0
-     - 3.207
-     - 1325.3
-     - 19.058
-   * - tt_0C_2v8
-     - 3.243
-     - 1244.2
-     - 15.861
-   * - tt_85C_2v0
-     - 3.223
-     - 1328.0
-     - 19.212
-   * - tt_85C_2v8
-     - 3.253
-     - 1246.4
-     - 17.069
-   * - ss_0C_2v0
-     - 2.569
-     - 1264.0
-     - 53.015
-   * - ss_0C_2v8
-     - 2.602
-     - 1150.4
-     - 18.372
-   * - ss_85C_2v0
-     - 2.581
-     - 1270.3
-     - 53.502
-   * - ss_85C_2v8
-     - 2.605
-     - 1156.0
-     - 19.345
-   * - ff_0C_2v0
-     - 3.848
-     - 1363.5
-     - 17.435
-   * - ff_0C_2v8
-     - 3.888
-     - 1304.4
-     - 13.715
-   * - ff_85C_2v0
-     - 3.864
-     - 1364.9
-     - 17.326
-   * - ff_85C_2v8
-     - 3.897
-     - 1304.8
-     - 14.590
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Row
-     - Limit
-     - Worst
-     - Corner
-     - Margin
-   * - supply_current
-     - at most 5 uA
-     - 3.897 uA
-     - ff_85C_2v8
-     - 1.103 uA
-   * - bit_hold
-     - at least 1000 us
-     - 1150.4 us
-     - ss_0C_2v8
-     - 150.4 us
-   * - detect_latency (stretch)
-     - at most 148.1 us
-     - 53.502 us
-     - ss_85C_2v0
-     - 94.6 us
+.. include:: generated/corners.inc
 
 The shortest hold is that of the 0 bit at the slow corner with 2.8 V, where
 the hold node falls from vdd to the lower threshold of inverter A with the
-least I1 and the largest C. The ripple, offset and PSRR rows, the area and the
-figures after extraction are not measured yet (signoff/pending).
+least I1 and the largest C. The ripple bench held every corner's shortest bit
+within 0.7 us of the tran bench (its hold_us is printed by the post script
+and is not a row), and gave no bit error or extra transition at any corner.
+The PSRR at 27 kHz is smallest at ss 85 C 2.0 V, where the differential gain
+at 27 kHz is lowest (81.0 dB) and the supply gain highest (5.1 dB).
+
+The stretch row psrr_1meg is missed at every corner (21.6 dB to 32.6 dB
+against 40 dB). Above its second pole the comparator's differential gain falls
+by about 30 dB a decade, to 35 dB to 43 dB at 1 MHz, while the gain from vdd
+rises to 10 dB to 13 dB. Meeting the row would take about 18 dB more
+differential gain at 1 MHz. The ripple rows, which put that ripple on the whole
+cell, are met all the same, because switch M, the hold capacitor and the
+hysteresis of inverter A filter what the comparator passes on.
 
 Planted fault
 -------------
@@ -320,15 +312,142 @@ latency rose to between 813 us and the whole bit, and the post script gave a
 rise got slightly faster (for example 50.98 us against 53.50 us at
 ss_85C_2v0), because less charge leaves C in each carrier cycle.
 
-Crossings
----------
+Studies
+-------
 
-``make crossings`` runs the tran bench on the schematic at the crossings that
-the locked corners leave out: sf and fs at 0 C 2.0 V with 120 nA and high
-cap, ss with low passives and 120 nA, ff with high passives and 80 nA (both at
-0 C and 85 C, 2.0 V and 2.8 V), and ff_0C_2v0 and ff_85C_2v0 with the carrier
-starting at eight phases of one cycle. It writes doc/reports/crossings.rst. In
-run "make crossings, 2026-12-23" all 26 runs met bit_hold (shortest 1149.1 us
-at ff 0 C 2.8 V with high passives and 80 nA) and supply_current (largest
-3.889 uA at ss 85 C 2.8 V with low passives and 120 nA), with no extra
-transition. The ripple bench is not run there yet.
+The studies run outside CI through ``signoff sim`` on the schematic, each
+into its report in doc/reports, and each report names its run and seeds.
+Every summary figure of a study is set beside a hand estimate or a second
+simulation, and the tests of each study hold its arithmetic on synthetic runs.
+
+Offset distribution
+~~~~~~~~~~~~~~~~~~~
+
+``make mc RUNS=200 SEED=1`` ran the offset bench over 200 mismatch samples at
+each corner of row offset_sigma (seeds 10001 to 10200, the same draw at both
+corners) in run "make mc RUNS=200 SEED=1, 2026-12-23". It writes the
+distribution in bins of 0.5 mV into its report and the sigma into
+design/offset_sigma.toml, which ``make offset-margin`` reads. The hand figure
+is the pair and the load mirror from the kit's mismatch coefficients at the
+same corner (``offset_sigma`` in receivercells/gmid/sizing.py), and
+tests/test_mc.py holds the measured sigma between 0.7 and 1.4 times it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 12 12 12 20
+
+   * - Corner
+     - Samples
+     - Mean (mV)
+     - Sigma (mV)
+     - Least (mV)
+     - Greatest (mV)
+     - Hand sigma (mV)
+   * - tt_0C_2v0
+     - 200
+     - 0.086
+     - 1.344
+     - -3.588
+     - 3.651
+     - 1.260
+   * - tt_85C_2v8
+     - 200
+     - 0.128
+     - 1.428
+     - -3.760
+     - 3.947
+     - 1.403
+
+The greatest sigma is 1.428 mV against the limit of 4 mV and the design target
+of 2.5 mV, and no sample lies beyond 7.5 mV, the three-sigma offset of the
+charge and window budgets. With ``--seed 0 --runs 40`` the study repeats the
+samples of the sign-off and gave its 1.407 mV and 1.505 mV. The offset bench
+itself is held to a second method by tests/test_offset_bench.py: a ramp of ask
+through ref over 20 ms in tran (tests/cases/offset/ramp.sp), on sample 2 of
+tt_0C_2v0 (-2.652 mV by the DC sweep, -2.671 mV by the ramp) and without
+mismatch (0.046 mV and 0.038 mV), within 0.1 mV. The PSRR bench is held the
+same way by tests/test_psrr_bench.py, with 27 kHz sines of 1 mV on vdd and
+5 uV on the input around the same servo in tran (tests/cases/psrr/tran.sp):
+82.68 dB against 82.70 dB at tt_0C_2v0, within 1 dB.
+
+Offset margin
+~~~~~~~~~~~~~
+
+An offset acts as a shift of vthr. ``make offset-margin`` runs the tran and
+ripple benches at the six locked corners with 2.0 V at vthr of 15 mV less and
+plus three sigma of the last ``make mc``, and at the corners that switch M is
+sized for (sf and ss, 0 C and 85 C, 2.0 V, 120 nA, high res and cap) at plus
+three sigma. In run "make offset-margin, 2026-12-23", with sigma 1.428 mV
+(vthr 10.72 mV and 19.28 mV), every one of the 32 runs held bit_hold, with
+no bit error and no extra transition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 22 24
+
+   * - Figure
+     - Limit
+     - Worst
+     - At
+   * - hold_us, tran and ripple
+     - at least 1000 us
+     - 1263.0 us
+     - ss_0C_2v0, vthr 10.72 mV
+   * - bit_errors, ripple
+     - at most 0
+     - 0
+     - every run
+   * - extra_transitions, tran and ripple
+     - at most 0
+     - 0
+     - every run
+   * - comparator low time a cycle, at the corners of M
+     - hand window 10.29 us, less 1.5 us of recovery
+     - 9.92 us least, 10.66 us greatest mean
+     - ss_0C_2v0_high120, sf_85C_2v0_high120
+
+At the corners of M the comparator is low for about the whole hand window,
+so the recovery of 1.5 us that the charge budget takes off each window is not
+lost in simulation, and the first 1 is held for 1408.7 us at least. The 0 bit
+is the shortest everywhere, because the offset does not move the fall. The
+2.8 V corners and the corners of M at minus three sigma were not run.
+
+I1 mismatch
+~~~~~~~~~~~
+
+``make i1-mismatch`` runs the tran bench at ss_0C_2v8 and ss_85C_2v8 (ss,
+2.8 V, 80 nA, high res and cap, the corners of the slowest fall) with 40
+mismatch samples each and with mismatch on every device, not on I1 alone. In
+run "make i1-mismatch (--samples 40 --seed 1), 2026-12-23" every run held
+bit_hold, the least hold being 1125.77 us (ss_0C_2v8, seed 10031), with no
+extra transition. The sigma of the fall of the 0 (7.84 us and 5.87 us) lies
+within 6 percent of the hand estimate (8.03 us and 6.20 us), the fall of the
+sizing times the sigma of I1 and of the lower threshold of inverter A in
+quadrature, against a band of 0.67 to 1.35 times it.
+
+Pseudo-random pattern
+~~~~~~~~~~~~~~~~~~~~~
+
+``make prbs`` runs 32 bits of PRBS7 (x^7 + x^6 + 1 from all ones,
+11111110000001000001100001010001, with a run of seven 1s and isolated bits)
+from benches/prbs.sp, which the study generates. It runs the tran bench at the
+twelve locked corners first and takes the two of least hold, ss_0C_2v8 and
+ss_85C_2v8, with the four tt corners. In run "make prbs, 2026-12-23" the
+shortest hold was 1146.69 us (ss_0C_2v8, a 0 after an isolated 1), with no
+extra transition, and the shortest hold of the pattern lay within 4.0 us of
+the tran bench's at every corner, against a band of one carrier period
+(37.0 us).
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs the tran and ripple benches at the crossings that the
+locked corners leave out: sf and fs at 0 C 2.0 V with 120 nA and high cap, ss
+with low passives and 120 nA, ff with high passives and 80 nA (both at 0 C and
+85 C, 2.0 V and 2.8 V), and ff_0C_2v0 and ff_85C_2v0 with the carrier starting
+at eight phases of one cycle. The figures are read from each run's own folder
+at full precision. In run "make crossings, 2026-12-23" every gating figure
+held at all 26 crossings: the shortest hold was 1149.1 us (ff 0 C 2.8 V with
+high passives and 80 nA, on both benches), the largest supply current
+3.889 uA (ss 85 C 2.8 V with low passives and 120 nA), and no run gave a bit
+error or an extra transition.

@@ -52,8 +52,12 @@ Faults
        its limit (::test_charge_just_past). The tran bench met bit_hold on the
        schematic at every locked corner, 1150.4 us at worst, in run "signoff
        run signoff/ask_demodulator.toml, 2026-12-23", and at every crossing in
-       run "make crossings, 2026-12-23". The ripple rows wait for the ripple
-       bench (pending row ``ask_demodulator:spec:ripple_bit_errors``).
+       run "make crossings, 2026-12-23". The ripple bench (benches/ripple.sp)
+       met ripple_bit_errors on the schematic at every locked corner in run
+       "signoff run signoff/ask_demodulator.toml, 2026-12-23" and at every
+       crossing in run "make crossings, 2026-12-23". The rows after
+       extraction wait for the layout (pending row
+       ``ask_demodulator:spec:ripple_bit_errors``).
    * - 2
      - The hysteresis of inverter A is not set against the droop of the hold
        node between carrier peaks. At ff 2.0 V with 120 nA the node drops
@@ -75,9 +79,12 @@ Faults
        tests/test_sizing_simulation.py::test_schmitt_thresholds_match_a_slow_ramp.
        The crossings at the ff 2.0 V corners with the carrier starting at
        eight phases gave no extra transition in run "make crossings,
-       2026-12-23". ripple_extra_transitions waits for the ripple bench
-       (pending rows ``ask_demodulator:spec:ripple_extra_transitions`` and
-       ``receivercells:study:crossings_ripple``).
+       2026-12-23". The ripple bench gave no extra transition on the
+       schematic at any locked corner in run "signoff run
+       signoff/ask_demodulator.toml, 2026-12-23", nor at any of the 26
+       crossings, the eight phases at ff 2.0 V included, in run "make
+       crossings, 2026-12-23". The row after extraction waits for the layout
+       (pending row ``ask_demodulator:spec:ripple_extra_transitions``).
    * - 3
      - CI time. Thirty-six long transients at a cap of 3 minutes each need
        108 thread-minutes, which is 54 minutes on two cores before Monte
@@ -151,7 +158,16 @@ Faults
        ``make offset-margin`` runs tran and ripple at 15 mV plus and minus
        three measured sigma at the 2.0 V corners, with the result in the
        datasheet.
-     - Not built yet. Pending row ``receivercells:study:offset_margin``.
+     - Covered on the schematic. The offset bench (benches/offset.sp) gave a
+       sigma of 1.505 mV at worst over the 40 samples of the sign-off in run
+       "signoff run signoff/ask_demodulator.toml, 2026-12-23", and 1.428 mV
+       over 200 samples in run "make mc RUNS=200 SEED=1, 2026-12-23". vthr is
+       a parameter of the tran and ripple benches, and ``make
+       offset-margin`` ran both at the six locked 2.0 V corners at vthr of
+       10.72 mV and 19.28 mV (15 mV less and plus three measured sigma) in
+       run "make offset-margin, 2026-12-23". Every bit was held for
+       1263.0 us at least, with no bit error and no extra transition
+       (doc/reports/offset_margin.rst).
    * - 7
      - Two locked primitive rows could not fail. A mirror ratio measured at
        equal drain voltages is exact, and the MiM value was compared with the
@@ -217,8 +233,15 @@ Faults
        in its budget covers the comparator: at tt 0 C 2.0 V the comparator
        stays low for 12.43 us a cycle against a window of 12.35 us
        (tests/test_tran_bench.py::test_comparator_low_time_lies_inside_the_hand_window).
-       The run at +3 sigma waits for the offset bench (pending row
-       ``receivercells:study:offset_margin_weak_switch``).
+       ``make offset-margin`` ran tran and ripple at sf and ss, 0 C and 85 C,
+       2.0 V, 120 nA and high res and cap at vthr of 19.28 mV (plus three
+       sigma of 1.428 mV) in run "make offset-margin, 2026-12-23". The
+       comparator was low for 9.92 us to 10.66 us a carrier cycle against a
+       hand window of 10.29 us, so no recovery time was lost, and the first 1
+       was held for 1408.7 us at least, with the 0 bit the shortest
+       (1337.9 us). The failing case below assumed an offset of 7.5 mV,
+       twice the measured three sigma, and a recovery that the simulation
+       does not show.
    * - 11
      - Mismatch of the I1 mirror is in no budget and no run, although it sets
        the fall time. A part with I1 2 sigma low holds the 0 for less than the
@@ -234,9 +257,13 @@ Faults
        337 us at worst (ss 0 C 2.8 V) against 464 us, in run "make sizes,
        2026-12-23". The sigma is held to 200 copies with mismatch in ngspice
        (1.97 percent) by
-       tests/test_sizing_simulation.py::test_i1_sigma_matches_monte_carlo. The
-       long-form mismatch run of tran waits for pending row
-       ``receivercells:study:i1_mismatch``.
+       tests/test_sizing_simulation.py::test_i1_sigma_matches_monte_carlo.
+       ``make i1-mismatch`` ran tran at ss_0C_2v8 and ss_85C_2v8 with 40
+       samples each and mismatch on every device in run "make i1-mismatch
+       (--samples 40 --seed 1), 2026-12-23". Every sample held bit_hold, the
+       least hold being 1125.77 us, and the sigma of the fall (7.84 us and
+       5.87 us) lay within 6 percent of the hand estimate of I1 and the
+       lower threshold of inverter A (doc/reports/i1_mismatch.rst).
    * - 12
      - A ring as the only body tie breaks Magic's latch-up rules LU.2 and
        LU.3 (diffusion within about 15 um of a contacted tap), which the

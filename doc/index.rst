@@ -8,4 +8,8 @@ receivercells
    gmid
    ask_demodulator
    design_review
+   reports/mc
+   reports/offset_margin
+   reports/i1_mismatch
+   reports/prbs
    reports/crossings
