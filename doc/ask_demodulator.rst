@@ -244,6 +244,14 @@ ripple.
        script reads from the limits file
    * - extra_transitions
      - crossings of vdd/2 beyond the three of the pattern
+   * - ripple_mvpp, ripple_edges
+     - peak-to-peak ripple of v(vdd) and its rising crossings of the corner's
+       vdd
+
+The script refuses a run whose supply does not carry the bench's ripple
+(50 mVpp within 10 percent, and one rising crossing a microsecond within
+1 percent), so a deck that lost its ripple cannot pass the ripple rows
+(tests/test_measure_ripple.py).
 
 Offset
 ~~~~~~
@@ -360,8 +368,7 @@ tests/test_mc.py holds the measured sigma between 0.7 and 1.4 times it.
 
 The greatest sigma is 1.428 mV against the limit of 4 mV and the design target
 of 2.5 mV, and no sample lies beyond 7.5 mV, the three-sigma offset of the
-charge and window budgets. With ``--seed 0 --runs 40`` the study repeats the
-samples of the sign-off and gave its 1.407 mV and 1.505 mV. The offset bench
+charge and window budgets. The offset bench
 itself is held to a second method by tests/test_offset_bench.py: a ramp of ask
 through ref over 20 ms in tran (tests/cases/offset/ramp.sp), on sample 2 of
 tt_0C_2v0 (-2.652 mV by the DC sweep, -2.671 mV by the ramp) and without
@@ -408,8 +415,13 @@ no bit error and no extra transition.
 
 At the corners of M the comparator is low for about the whole hand window,
 so the recovery of 1.5 us that the charge budget takes off each window is not
-lost in simulation, and the first 1 is held for 1408.7 us at least. The 0 bit
-is the shortest everywhere, because the offset does not move the fall. The
+lost on average, and the first 1 is held for 1408.7 us at least. The 0 bit is
+the shortest everywhere, and the offset moves its hold by less than 4 us. The
+time to a valid 1 is set beside a hand count of the comparison windows that
+it takes to charge C to the upper threshold, with the simulated low time and
+the current of M from the tables. The count must lie within 0.85 to 1.65
+times the simulated time, and gave 0.93 to 1.52 (the count is a window late
+at 85 C, where the node crosses just after the hand window closes). The
 2.8 V corners and the corners of M at minus three sigma were not run.
 
 I1 mismatch
@@ -434,9 +446,11 @@ from benches/prbs.sp, which the study generates. It runs the tran bench at the
 twelve locked corners first and takes the two of least hold, ss_0C_2v8 and
 ss_85C_2v8, with the four tt corners. In run "make prbs, 2026-12-23" the
 shortest hold was 1146.69 us (ss_0C_2v8, a 0 after an isolated 1), with no
-extra transition, and the shortest hold of the pattern lay within 4.0 us of
-the tran bench's at every corner, against a band of one carrier period
-(37.0 us).
+extra transition. The longest fall of each run lay within -0.6 to +1.8
+percent of the hand fall of the sizing with a typical I1, against a band of
+15 percent. The shortest hold of the pattern lay within 4.0 us of the tran
+bench's at every corner, against a band of one carrier period (37.0 us),
+which holds the generated deck and the pattern to the tran bench.
 
 Crossings
 ~~~~~~~~~
@@ -450,4 +464,7 @@ at full precision. In run "make crossings, 2026-12-23" every gating figure
 held at all 26 crossings: the shortest hold was 1149.1 us (ff 0 C 2.8 V with
 high passives and 80 nA, on both benches), the largest supply current
 3.889 uA (ss 85 C 2.8 V with low passives and 120 nA), and no run gave a bit
-error or an extra transition.
+error or an extra transition. The shortest hold lies 0.04 percent under the
+bit less the hand fall at its crossing (1149.5 us, band 5 percent), and the
+largest current 4.9 percent under the hand sum of the branches (4.091 uA,
+band 10 percent).

@@ -237,11 +237,12 @@ Faults
        2.0 V, 120 nA and high res and cap at vthr of 19.28 mV (plus three
        sigma of 1.428 mV) in run "make offset-margin, 2026-12-23". The
        comparator was low for 9.92 us to 10.66 us a carrier cycle against a
-       hand window of 10.29 us, so no recovery time was lost, and the first 1
-       was held for 1408.7 us at least, with the 0 bit the shortest
-       (1337.9 us). The failing case below assumed an offset of 7.5 mV,
-       twice the measured three sigma, and a recovery that the simulation
-       does not show.
+       hand window of 10.29 us (10.36 us to 10.66 us on average at the four
+       corners), so at most 0.37 us of the window was lost in a cycle, and
+       the first 1 was held for 1408.7 us at least, with the 0 bit the
+       shortest (1337.9 us). The failing case below assumed an offset of
+       7.5 mV, 1.75 times the measured three sigma of 4.28 mV, and a recovery
+       of 1.5 us that the simulation does not show.
    * - 11
      - Mismatch of the I1 mirror is in no budget and no run, although it sets
        the fall time. A part with I1 2 sigma low holds the 0 for less than the

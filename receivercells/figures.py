@@ -13,6 +13,9 @@ VALUES = Path("build/signoff/ask_demodulator/spec/values.csv")
 OUT = Path("doc/generated/corners.inc")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
+# figures of a cell's layout, which a run on the schematic cannot give
+LAYOUT_FIGURES = ("area_um2", "width_um", "height_um", "wiring_fF")
+
 # rows set side by side in one table, at most four to a table
 GROUPS = (("supply_current", "bit_hold", "detect_latency"),
           ("ripple_bit_errors", "ripple_extra_transitions", "psrr_27k", "psrr_1meg"),
@@ -31,6 +34,11 @@ class Row:
     unit: str
     stretch: bool
     corners: tuple
+    figure: str = ""
+
+    @property
+    def of_layout(self):
+        return self.figure.rpartition(".")[2] in LAYOUT_FIGURES
 
     def margin(self, value):
         return value - self.bound if self.sense == "min" else self.bound - value
@@ -59,13 +67,16 @@ def specification(path=LIMITS):
     rows = {}
     for row in spec.get("spec", []):
         senses = [sense for sense in ("min", "max") if sense in row]
-        if len(senses) != 1:
+        if not senses:
             continue
+        if len(senses) > 1:
+            raise FigureError(f"{path}: row {row.get('name')} has both a min and a max, which the tables do not show")
         bound = row[senses[0]]
-        if isinstance(bound, bool) or not isinstance(bound, (int, float)):
+        if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not math.isfinite(bound):
             raise FigureError(f"{path}: row {row.get('name')} has a bound that is not a number")
         rows[row["name"]] = Row(row["name"], float(bound), senses[0], row.get("unit", ""),
-                                bool(row.get("stretch", False)), tuple(row.get("corners", corners)))
+                                bool(row.get("stretch", False)), tuple(row.get("corners", corners)),
+                                str(row.get("figure", "")))
     return corners, rows
 
 
@@ -106,14 +117,19 @@ def read_values(path, corners, rows):
     if len(netlists) != 1:
         raise FigureError(f"{path} holds values of {len(netlists)} netlists, not one")
 
+    netlist = netlists.pop()
     for name, row in rows.items():
         found = values.get(name, {})
+
+        # signoff leaves out a row whose every run was voided, which must not read as a short table
         if not found:
-            continue
+            if row.of_layout and netlist == "schematic":
+                continue
+            raise FigureError(f"{path}: row {name} has no value at all")
         missing = [corner for corner in row.corners if corner not in found]
         if missing:
             raise FigureError(f"{path}: row {name} has no value at {', '.join(missing)}")
-    return values, netlists.pop()
+    return values, netlist
 
 
 def number(value):
@@ -137,7 +153,7 @@ def tables(corners, rows, values, netlist, run):
     lines += [f"The figures below are from run \"{run}\", on the {netlist} netlist.", ""]
     absent = [name for name in rows if name not in values]
     if absent:
-        lines += [f"Rows with no value in that run: {', '.join(absent)}.", ""]
+        lines += [f"Rows of the layout, which a run on the schematic does not measure: {', '.join(absent)}.", ""]
 
     for group in GROUPS:
         shown = [name for name in group if name in values]

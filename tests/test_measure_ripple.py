@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from receivercells.measure.ripple import LimitError, hold_limit, main
+from receivercells.measure.ripple import LimitError, hold_limit, main, supply_figures
+from receivercells.measure.tran import WaveformError
 from tests.benches import assert_fails, call_script, fixed_point_figures as figures, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,6 +13,10 @@ CASES = ROOT / "tests/cases/ripple"
 LIMITS = ROOT / "signoff/ask_demodulator.limits.toml"
 BIT_US = 1464
 VDD = 2.0
+
+# the bench's supply pulse, in V and us
+RIPPLE = 0.05
+EDGE_US = 0.005
 
 
 @pytest.fixture(autouse=True)
@@ -41,10 +46,20 @@ def with_dip(corners, start_us, bottom, width_us=10.0):
                           (start_us + 3 * width_us, VDD)] + corners[3:]
 
 
-def sampled(corners, total_us, step_us=3.7):
-    """Samples in s of a piecewise-linear waveform, on a grid that holds every corner."""
+def pulse(total_us, period_us=1.0):
+    """Corners in us of a square between -1 and 1 that rises first at 0, with the bench's edges."""
+    corners = []
+    for start in np.arange(0.0, total_us, period_us):
+        corners += [(start, -1.0), (start + EDGE_US, 1.0), (start + period_us / 2, 1.0),
+                    (start + period_us / 2 + EDGE_US, -1.0)]
+    return corners
+
+
+def sampled(corners, total_us, step_us=3.7, ripple_corners=()):
+    """Samples in s of a piecewise-linear waveform, on a grid that holds every corner of it and of the ripple."""
     grid = np.arange(0.0, total_us, step_us)
-    times = np.union1d(grid, [moment for moment, _ in corners] + [total_us])
+    moments = [moment for moment, _ in corners] + [moment for moment, _ in ripple_corners] + [total_us]
+    times = np.union1d(grid, [moment for moment in moments if moment <= total_us])
     values = np.interp(times, [moment for moment, _ in corners], [value for _, value in corners])
     return 1e-6 * times, values
 
@@ -57,17 +72,16 @@ def write_wrdata(path, columns):
     return path
 
 
-def square(time):
-    # the bench's ripple, 1 MHz
-    return np.where(np.floor(2e6 * time) % 2 == 0, 1.0, -1.0)
-
-
-def write_run(path, corners, pattern="101", vdd=VDD, ripple=0.0):
-    """A ripple.txt of the output's corners, with ripple (peak, V) added where the output sits at a rail."""
-    time, out = sampled(corners, len(pattern) * BIT_US, step_us=0.25 if ripple else 3.7)
+def write_run(path, corners, pattern="101", vdd=VDD, ripple=0.0, supply=RIPPLE, period_us=1.0, total_us=None):
+    """A ripple.txt of the output's corners with the supply pulse (supply, V peak-to-peak) on v(vdd), and ripple
+    (V peak) added to the output where it sits at a rail."""
+    total_us = len(pattern) * BIT_US if total_us is None else total_us
+    square = pulse(total_us, period_us)
+    time, out = sampled(corners, total_us, ripple_corners=square)
+    shape = np.interp(1e6 * time, [moment for moment, _ in square], [value for _, value in square])
     rail = (out == 0) | (out == vdd)
-    out = out + np.where(rail, ripple * square(time), 0.0)
-    return write_wrdata(path, {"time": time, "v(out)": out, "v(vdd)": vdd + 0.025 * square(time),
+    out = out + np.where(rail, ripple * shape, 0.0)
+    return write_wrdata(path, {"time": time, "v(out)": out, "v(vdd)": vdd + supply / 2 * shape,
                                "v(xdut.hold)": np.full_like(time, 0.9 * vdd)})
 
 
@@ -101,6 +115,8 @@ def test_clean_run(capsys, tmp_path):
         "hold_us = 1400.000",
         "bit_errors = 0",
         "extra_transitions = 0",
+        "ripple_mvpp = 50.000",
+        "ripple_edges = 4392",
     ]
 
 
@@ -116,11 +132,97 @@ def test_case_file(capsys):
                             "--limits", CASES / "limits_half_us.toml")
     assert status == 0, err
     assert out.splitlines() == ["hold_us_bit1 = 0.830", "hold_us_bit2 = 0.830", "hold_us_bit3 = 0.830",
-                                "hold_us = 0.830", "bit_errors = 0", "extra_transitions = 0"]
+                                "hold_us = 0.830", "bit_errors = 0", "extra_transitions = 0", "ripple_mvpp = 50.000",
+                                "ripple_edges = 3"]
 
     # the same bits against the locked 1000 us are all short
     assert figures(call(capsys, CASES / "good.txt", "--vdd", "2", "--bit-us", "1", "--limits", LIMITS)[1]) \
         ["bit_errors"] == 3
+
+
+# the supply ripple, just inside and just past its tolerances
+
+@pytest.mark.parametrize("mvpp, passes", [(45.5, True), (44.5, False), (54.5, True), (55.5, False)])
+def test_ripple_amplitude(capsys, tmp_path, mvpp, passes):
+    path = write_run(tmp_path / "ripple.txt", response("101", [10, 30, 50]), supply=mvpp / 1e3)
+    status, out, err = call(capsys, path, "--vdd", VDD, "--limits", LIMITS)
+    if passes:
+        assert status == 0, err
+        assert figures(out)["ripple_mvpp"] == pytest.approx(mvpp, abs=1e-3)
+    else:
+        assert_fails(status, out, err, 1)
+        assert f"{mvpp:.3f} mVpp" in err and str(path) in err
+
+
+# the run is 4392 us long, so 1 percent of its edges is 43.92
+@pytest.mark.parametrize("edges, passes", [(4392 - 43, True), (4392 - 44, False), (4392 + 43, True),
+                                           (4392 + 44, False)])
+def test_ripple_edges(capsys, tmp_path, edges, passes):
+    total_us = 3 * BIT_US
+    path = write_run(tmp_path / "ripple.txt", response("101", [10, 30, 50]), period_us=total_us / edges)
+    status, out, err = call(capsys, path, "--vdd", VDD, "--limits", LIMITS)
+    if passes:
+        assert status == 0, err
+        assert figures(out)["ripple_edges"] == edges
+    else:
+        assert_fails(status, out, err, 1)
+        assert f"{edges} rising crossings" in err
+
+
+@pytest.mark.parametrize("vdd", [2.0, 2.8])
+def test_edges_cross_the_corner_supply(capsys, tmp_path, vdd):
+    path = write_run(tmp_path / "ripple.txt", response("101", [10, 30, 50], vdd=vdd), vdd=vdd)
+    assert measure(capsys, path, vdd=vdd)["ripple_edges"] == 4392
+
+    # ripple about another supply never crosses this one
+    status, out, err = call(capsys, path, "--vdd", vdd + 0.1, "--limits", LIMITS)
+    assert_fails(status, out, err, 1)
+    assert "0 rising crossings" in err
+
+
+# a first sample at vdd counts as below it, and a sample at vdd keeps the side before it
+@pytest.mark.parametrize("supply", [
+    [1.975, 2.025, 1.975, 2.025, 1.975],
+    [2.0, 2.025, 1.975, 2.025, 1.975],
+    [1.975, 2.0, 2.025, 2.0, 1.975, 2.0, 2.025],
+])
+def test_rising_edges(supply):
+    time = np.linspace(0.0, 2e-6, len(supply))
+    assert supply_figures(time, np.array(supply), VDD, 50, 1) == {"ripple_mvpp": pytest.approx(50),
+                                                                  "ripple_edges": 2}
+
+
+def test_supply_that_starts_high():
+    time = np.linspace(0.0, 2e-6, 5)
+    with pytest.raises(WaveformError, match="1 rising crossings"):
+        supply_figures(time, np.array([2.025, 2.025, 1.975, 2.025, 1.975]), VDD, 50, 1)
+
+
+def test_ripple_options(capsys, tmp_path):
+    path = write_run(tmp_path / "ripple.txt", response("101", [10, 30, 50]), supply=0.1, period_us=2.0)
+    assert_fails(*call(capsys, path, "--vdd", VDD, "--limits", LIMITS), 1)
+    values = measure(capsys, path, "--ripple-mv", "100", "--ripple-mhz", "0.5")
+    assert values["ripple_mvpp"] == pytest.approx(100, abs=1e-3)
+    assert values["ripple_edges"] == 2196
+    assert values["hold_us"] == pytest.approx(1400, abs=1e-3)
+
+
+def test_tran_run_is_refused(capsys, tmp_path):
+    # a run of the tran bench holds a constant v(vdd)
+    time, output = sampled(response("101", [10, 30, 50]), 3 * BIT_US)
+    path = write_wrdata(tmp_path / "tran.txt", {"time": time, "v(out)": output, "v(vdd)": np.full_like(time, VDD),
+                                                "i(vsupply)": np.full_like(time, -1e-6)})
+    status, out, err = call(capsys, path, "--vdd", VDD, "--limits", LIMITS)
+    assert_fails(status, out, err, 1)
+    assert "0.000 mVpp" in err and "0 rising crossings" in err and str(path) in err
+
+
+def test_half_ripple_case_with_its_own_amplitude(capsys):
+    status, out, err = call(capsys, CASES / "half_ripple.txt", "--vdd", "2", "--bit-us", "1",
+                            "--limits", CASES / "limits_half_us.toml", "--ripple-mv", "25")
+    assert status == 0, err
+    assert figures(out)["ripple_mvpp"] == 25.0
+    assert figures(out)["ripple_edges"] == 3
 
 
 # the bit_hold limit, just made and just missed
@@ -225,9 +327,9 @@ def test_zero_level_follows_vdd(capsys, tmp_path, vdd, offset, held):
 
 def test_half_follows_vdd(capsys, tmp_path):
     # a dip to 1.2 V crosses half of 2.8 V and not half of 2.0 V
-    path = write_run(tmp_path / "ripple.txt", with_dip(response("101", [10, 10, 10]), 600, 1.2))
-    assert measure(capsys, path)["extra_transitions"] == 0
-    assert measure(capsys, path, vdd=2.8)["extra_transitions"] == 2
+    corners = with_dip(response("101", [10, 10, 10]), 600, 1.2)
+    assert measure(capsys, write_run(tmp_path / "low.txt", corners))["extra_transitions"] == 0
+    assert measure(capsys, write_run(tmp_path / "high.txt", corners, vdd=2.8), vdd=2.8)["extra_transitions"] == 2
 
 
 # limits that must fail
@@ -267,8 +369,12 @@ def test_limits_are_a_directory(capsys, good_run, tmp_path):
 
 @pytest.mark.parametrize("name, message", [
     ("no_out.txt", "no column v(out)"),
-    ("nan.txt", "line 7"),
+    ("nan.txt", "line 11"),
     ("ends_early.txt", "before the last bit"),
+    ("no_vdd.txt", "no column v(vdd)"),
+    ("no_ripple.txt", "0.000 mVpp of ripple and 0 rising crossings"),
+    ("half_ripple.txt", "25.000 mVpp of ripple and 3 rising crossings"),
+    ("slow_ripple.txt", "50.000 mVpp of ripple and 2 rising crossings"),
 ])
 def test_bad_case_file(capsys, name, message):
     status, out, err = call(capsys, CASES / name, "--vdd", "2", "--bit-us", "1", "--limits",
@@ -285,8 +391,7 @@ def test_missing_waveform(capsys, tmp_path):
 @pytest.mark.parametrize("end_us, passes", [(3 * BIT_US - 0.0005, True), (3 * BIT_US - 0.002, False),
                                             (2 * BIT_US, False)])
 def test_end_of_run(capsys, tmp_path, end_us, passes):
-    time, out = sampled(response("101", [10, 10, 10]), end_us)
-    path = write_wrdata(tmp_path / "ripple.txt", {"time": time, "v(out)": out})
+    path = write_run(tmp_path / "ripple.txt", response("101", [10, 10, 10]), total_us=end_us)
     status, stdout, err = call(capsys, path, "--vdd", VDD, "--limits", LIMITS)
     if passes:
         assert status == 0, err
@@ -306,10 +411,17 @@ def test_environment_defaults(capsys, monkeypatch, tmp_path):
     assert status == 0, err
     assert figures(out)["hold_us"] == pytest.approx(1440, abs=1e-3)
 
-    # --vdd overrides the environment, which moves the levels
-    status, out, err = call(capsys, "--limits", LIMITS, "--vdd", "4.5")
+    # --vdd overrides the environment both ways, and the ripple must cross the supply it names
+    monkeypatch.setenv("SIGNOFF_VDD", "4.5")
+    assert_fails(*call(capsys, "--limits", LIMITS), 1)
+    status, out, err = call(capsys, "--limits", LIMITS, "--vdd", "2.8")
     assert status == 0, err
-    assert figures(out)["bit_errors"] == 2
+    assert figures(out)["hold_us"] == pytest.approx(1440, abs=1e-3)
+
+    monkeypatch.setenv("SIGNOFF_VDD", "2.8")
+    status, out, err = call(capsys, "--limits", LIMITS, "--vdd", "4.5")
+    assert_fails(status, out, err, 1)
+    assert "crossings of 4.5 V" in err
 
 
 def test_default_limits_are_the_locked_file(tmp_path):
@@ -342,13 +454,19 @@ def test_bad_supply(capsys, monkeypatch, vdd):
 @pytest.mark.parametrize("option, value", [
     ("--bit-us", "0"), ("--bit-us", "-1"), ("--bit-us", "x"), ("--bit-us", "nan"),
     ("--pattern", ""), ("--pattern", "102"), ("--pattern", "1 0"),
+    ("--ripple-mv", "0"), ("--ripple-mv", "-50"), ("--ripple-mv", "x"), ("--ripple-mv", "nan"),
+    ("--ripple-mv", "inf"), ("--ripple-mv", "5_0"), ("--ripple-mv", ""),
+    ("--ripple-mhz", "0"), ("--ripple-mhz", "-1"), ("--ripple-mhz", "x"), ("--ripple-mhz", "nan"),
+    ("--ripple-mhz", "inf"), ("--ripple-mhz", "1_0"), ("--ripple-mhz", ""),
 ])
 def test_bad_option(capsys, option, value):
     assert_fails(*call(capsys, CASES / "good.txt", "--vdd", "2", option, value), 2)
 
 
-def test_unknown_option(capsys):
-    assert_fails(*call(capsys, CASES / "good.txt", "--vdd", "2", "--ripple", "1"), 2)
+# --ripple is a prefix of two options, so argparse takes it for neither
+@pytest.mark.parametrize("option", ["--ripple", "--amplitude"])
+def test_unknown_option(capsys, option):
+    assert_fails(*call(capsys, CASES / "good.txt", "--vdd", "2", option, "1"), 2)
 
 
 def test_module_faults(tmp_path):
@@ -357,6 +475,8 @@ def test_module_faults(tmp_path):
         (run_module(CASES / "good.txt", "--bit-us", "1"), 2),
         (run_module(env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "2.0"}), 1),
         (run_module(CASES / "nan.txt", "--vdd", "2", "--bit-us", "1"), 1),
+        (run_module(CASES / "no_ripple.txt", "--vdd", "2", "--bit-us", "1"), 1),
+        (run_module(CASES / "good.txt", "--vdd", "2", "--bit-us", "1", "--ripple-mhz", "0"), 2),
         (run_module(CASES / "good.txt", "--vdd", "2", "--limits", CASES / "limits_garbled.toml"), 1),
         (run_module(CASES / "good.txt", "--vdd", "2", "--limits", CASES / "limits_spec_not_rows.toml"), 1),
     ]:

@@ -158,15 +158,64 @@ def test_comparison_band_is_one_carrier_period(difference, holds):
     assert comparison.holds is holds
 
 
-def test_a_factor_of_two_in_the_fall_leaves_the_band():
-    # a 300 us fall doubled shortens the hold by 300 us
-    comparison, = prbs.compare([run("a", 1150.0 - 300.0, "prbs")], [run("a", 1150.0)])
-    assert not comparison.holds
+def test_a_fall_doubled_in_both_benches_passes_the_comparison():
+    # the same netlist runs in both, so only the hand fall sees the circuit's fault
+    comparison, = prbs.compare([run("a", 1150.0 - 311.0 - 3.7, "prbs")], [run("a", 1150.0 - 311.0)])
+    assert comparison.holds
+    assert not prbs.FallCheck("a", 2 * 317.0, 311.0).holds
 
 
 def test_comparison_without_its_tran_run_fails():
     with pytest.raises(StudyError, match="no tran run"):
         prbs.compare([run("a", bench="prbs")], [run("b")])
+
+
+# the fall against the hand fall
+
+@pytest.mark.parametrize("ratio, holds", [(1.0, True), (1.1499, True), (0.8501, True), (1.1501, False),
+                                          (0.8499, False), (2.0, False), (0.5, False)])
+def test_fall_band_is_15_percent(ratio, holds):
+    check = prbs.FallCheck("a", ratio * 311.0, 311.0)
+    assert check.band == 0.15
+    assert check.holds is holds
+
+
+def test_a_latency_of_the_rising_edge_fails_the_fall():
+    assert not prbs.FallCheck("a", 18.0, 311.0).holds
+
+
+def test_hand_fall_at_the_slow_corner(tables, devices):
+    corner = next(corner for corner in locked_corners() if corner.name == "ss_0C_2v8")
+    hand = prbs.runs.typical_fall(corner, tables, devices)
+    assert hand == pytest.approx(311.0, abs=3.0)
+    assert prbs.FallCheck("ss_0C_2v8", 317.06, hand).holds
+
+
+def test_hand_fall_without_tables_fails(tmp_path, devices):
+    corner = locked_corners()[0]
+    with pytest.raises(StudyError, match="hand fall at tt_0C_2v0"):
+        prbs.runs.typical_fall(corner, prbs.sizing.Tables(tmp_path), devices)
+
+
+def test_fall_checks_cover_every_run(monkeypatch):
+    monkeypatch.setattr(prbs.runs, "typical_fall", lambda corner, *_: 100.0 if corner.name == "tt_0C_2v0" else 300.0)
+    found = prbs.check_falls([run("tt_0C_2v0", fall_latency_us=101.0), run("ss_0C_2v8", fall_latency_us=400.0)],
+                             locked_corners(), None, None)
+    assert [(check.corner, check.holds) for check in found] == [("tt_0C_2v0", True), ("ss_0C_2v8", False)]
+
+
+def test_fall_check_of_an_unlocked_corner_or_no_hand_fall_fails(monkeypatch):
+    monkeypatch.setattr(prbs.runs, "typical_fall", lambda *_: 0.0)
+    with pytest.raises(StudyError, match="no locked corner"):
+        prbs.check_falls([run("x", fall_latency_us=300.0)], locked_corners(), None, None)
+    with pytest.raises(StudyError, match="hand fall at tt_0C_2v0 is 0"):
+        prbs.check_falls([run("tt_0C_2v0", fall_latency_us=300.0)], locked_corners(), None, None)
+
+
+def test_fall_check_of_a_run_without_its_latency_fails(monkeypatch):
+    monkeypatch.setattr(prbs.runs, "typical_fall", lambda *_: 300.0)
+    with pytest.raises(StudyError, match="printed no fall_latency_us"):
+        prbs.check_falls([run("tt_0C_2v0")], locked_corners(), None, None)
 
 
 def test_shortest_bit_must_be_the_hold():
@@ -186,13 +235,13 @@ def bit_holds(hold):
     return holds
 
 
-def fake_simulate(holds, damage=None):
+def fake_simulate(holds, damage=None, fall=200.0):
     def simulate(config, benches, out, corners=None, cores=None, **_):
         bench, = benches
         for corner in corners or ORDER:
             folder = Path(out) / "spec" / bench / corner
             folder.mkdir(parents=True)
-            figures = dict(hold_us=holds.get(corner, 1300.0), supply_current_ua=3.0, fall_latency_us=200.0,
+            figures = dict(hold_us=holds.get(corner, 1300.0), supply_current_ua=3.0, fall_latency_us=fall,
                            extra_transitions=0)
             if bench == "prbs":
                 figures.update(bit_holds(figures["hold_us"] - 3.0))
@@ -208,9 +257,10 @@ def fake_simulate(holds, damage=None):
 @pytest.fixture
 def study(tmp_path, monkeypatch):
     monkeypatch.setattr(prbs, "OUT", tmp_path / "out")
+    monkeypatch.setattr(prbs.runs, "typical_fall", lambda *_: 200.0)
 
-    def start(holds, damage=None):
-        monkeypatch.setattr(runs, "simulate", fake_simulate(holds, damage))
+    def start(holds, damage=None, fall=200.0):
+        monkeypatch.setattr(runs, "simulate", fake_simulate(holds, damage, fall))
         return prbs.run_study(None, "test run", tmp_path / "prbs.rst")
     return start
 
@@ -223,10 +273,18 @@ def test_study_picks_runs_and_reports(study, tmp_path):
     assert sorted(path.name for path in (tmp_path / "out/prbs/spec/prbs").iterdir()) == \
         sorted([*ORDER[:4], "ff_0C_2v8", "ss_85C_2v0"])
     assert "1097 us at ff_0C_2v8, 97 us above the 1000 us of bit_hold" in text
+    assert "the fall agrees with the hand fall, and the comparison with tran holds" in text
 
 
 def test_study_fails_a_short_hold(study):
     assert study({"ff_0C_2v8": 1001.0}) == 1
+
+
+def test_study_fails_a_fall_off_the_hand_fall(study, tmp_path):
+    assert study({}, fall=400.0) == 1
+    text = (tmp_path / "prbs.rst").read_text()
+    assert "the fall does not agree with the hand fall" in text
+    assert "   * - tt_0C_2v0\n     - 400\n     - 200.0\n     - +100.0\n     - 15\n     - fails" in text
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -247,3 +305,30 @@ def test_missing_bench_folder_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(runs, "simulate", lambda *arguments, **options: "")
     with pytest.raises(StudyError, match="did not run"):
         prbs.run_study(None, "test run", tmp_path / "prbs.rst")
+
+
+def test_a_stopped_study_overwrites_the_report(tmp_path, monkeypatch):
+    def broken(*arguments, **options):
+        raise StudyError("signoff sim exited with 2")
+    monkeypatch.setattr(prbs, "OUT", tmp_path / "out")
+    monkeypatch.setattr(runs, "simulate", broken)
+    path = tmp_path / "prbs.rst"
+    path.write_text("Result: every run holds bit_hold\n")
+    assert prbs.main(["--report", str(path), "--name", "make prbs, test"]) == 1
+    text = path.read_text()
+    assert text.startswith('.. generated by make prbs (python -m receivercells.studies.prbs) in run "make prbs, test"')
+    assert 'Run "make prbs, test" did not complete and judges nothing: signoff sim exited with 2' in text
+    assert "every run holds" not in text
+
+
+def test_writing_the_deck_leaves_the_report(tmp_path, monkeypatch):
+    path = tmp_path / "prbs.rst"
+    path.write_text("kept\n")
+    assert prbs.main(["--deck", str(tmp_path / "prbs.sp"), "--report", str(path)]) == 0
+    assert (tmp_path / "prbs.sp").read_text() == prbs.deck()
+
+    def refused(*_):
+        raise StudyError("pattern lacks an isolated 0")
+    monkeypatch.setattr(prbs, "deck", refused)
+    assert prbs.main(["--deck", str(tmp_path / "other.sp"), "--report", str(path)]) == 1
+    assert path.read_text() == "kept\n"

@@ -53,6 +53,13 @@ def test_unreadable_toml_names_what_it_is(tmp_path, text):
         runs.read_toml(path, "the offset summary")
 
 
+def test_two_sided_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]]\nname = \"window\"\nfigure = \"tran.hold_us\"\nmin = 1000\nmax = 1400\n")
+    with pytest.raises(runs.StudyError, match="both a min and a max"):
+        runs.limits(path)
+
+
 def test_missing_row(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text("[[spec]]\nname = \"gain\"\nfigure = \"ac.gain_db\"\nmin = 40\n")

@@ -3,15 +3,25 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 from receivercells.measure.tran import (VALID_ONE, VALID_ZERO, WaveformError, check_span, format_figure, longest_run,
-                                        pattern_changes, read_arguments, read_waveform, transitions, waveform_parser,
-                                        window)
+                                        pattern_changes, positive, read_arguments, read_waveform, transitions,
+                                        waveform_parser, window)
 
 FILE_NAME = "ripple.txt"
 LIMITS = Path("signoff/ask_demodulator.limits.toml")
 
 # the row whose limit says how long a bit must be held
 HOLD_ROW = "bit_hold"
+
+# the ripple that benches/ripple.sp puts on vsupply
+RIPPLE_MV = 50
+RIPPLE_MHZ = 1
+
+# a run is refused when its supply is this far from that ripple, as a share of the expected value
+AMPLITUDE_TOLERANCE = 0.10
+EDGE_TOLERANCE = 0.01
 
 
 class LimitError(Exception):
@@ -59,12 +69,46 @@ def figures(time, out, vdd, bit, pattern, hold_min):
     return values
 
 
+def supply_figures(time, supply, vdd, ripple_mv, ripple_mhz):
+    """Peak-to-peak ripple of v(vdd) in mV and its rising crossings of vdd.
+
+    A run without the expected ripple raises WaveformError, because its other figures would
+    otherwise pass for those of the ripple bench.
+    """
+    mvpp = 1e3 * float(np.ptp(supply))
+
+    # crossings alternate, and transitions counts a first sample at vdd as below it
+    edges = (transitions(supply, vdd) + int(supply[0] <= vdd)) // 2
+
+    expected = (time[-1] - time[0]) * ripple_mhz * 1e6
+    if abs(mvpp - ripple_mv) > AMPLITUDE_TOLERANCE * ripple_mv or abs(edges - expected) > EDGE_TOLERANCE * expected:
+        raise WaveformError(f"v(vdd) has {mvpp:.3f} mVpp of ripple and {edges} rising crossings of {vdd:g} V, "
+                            f"not the bench's {ripple_mv:g} mVpp at {ripple_mhz:g} MHz "
+                            f"({expected:.2f} crossings in this run)")
+    return {"ripple_mvpp": mvpp, "ripple_edges": edges}
+
+
 def parse_arguments(argv):
     parser = waveform_parser("ripple", "Figures of the demodulator's run with supply ripple.", FILE_NAME,
                              "supply of the corner in V, without the ripple")
     parser.add_argument("--limits", type=Path, default=LIMITS,
                         help=f"limits file whose {HOLD_ROW} row gives the hold of a bit (default {LIMITS})")
-    return read_arguments(parser, argv, FILE_NAME)
+    parser.add_argument("--ripple-mv", default=str(RIPPLE_MV),
+                        help=f"peak-to-peak ripple that the bench puts on vdd in mV (default {RIPPLE_MV})")
+    parser.add_argument("--ripple-mhz", default=str(RIPPLE_MHZ),
+                        help=f"frequency of that ripple in MHz (default {RIPPLE_MHZ})")
+    arguments = read_arguments(parser, argv, FILE_NAME)
+
+    ripple_mv = positive(arguments.ripple_mv)
+    if ripple_mv is None:
+        parser.error(f"{arguments.file}: ripple {arguments.ripple_mv!r} is not a positive number of mV")
+    arguments.ripple_mv = ripple_mv
+
+    ripple_mhz = positive(arguments.ripple_mhz)
+    if ripple_mhz is None:
+        parser.error(f"{arguments.file}: ripple frequency {arguments.ripple_mhz!r} is not a positive number of MHz")
+    arguments.ripple_mhz = ripple_mhz
+    return arguments
 
 
 def main(argv):
@@ -72,9 +116,11 @@ def main(argv):
 
     try:
         hold_min = hold_limit(arguments.limits) / 1e6
-        waveform = read_waveform(arguments.file, names=("v(out)",))
+        waveform = read_waveform(arguments.file, names=("v(out)", "v(vdd)"))
         values = figures(waveform["time"], waveform["v(out)"], arguments.vdd, arguments.bit, arguments.pattern,
                          hold_min)
+        values.update(supply_figures(waveform["time"], waveform["v(vdd)"], arguments.vdd, arguments.ripple_mv,
+                                     arguments.ripple_mhz))
     except LimitError as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1

@@ -5,8 +5,10 @@ import datetime
 import math
 import pathlib
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
+from receivercells.gmid import sizing
+from receivercells.gmid.lookup import TableError
 from receivercells.studies import runs as signoff_runs
 from receivercells.studies.runs import Limit, StudyError
 
@@ -14,6 +16,7 @@ CONFIG = pathlib.Path("signoff/studies/crossings.toml")
 LIMITS = pathlib.Path("signoff/ask_demodulator.limits.toml")
 REPORT = pathlib.Path("doc/reports/crossings.rst")
 OUT = pathlib.Path("build/crossings")
+TABLES = pathlib.Path("build/gmid")
 
 # eight starting phases of the carrier, in radians as they are printed, so that runs can be matched
 PHASES = tuple(float(f"{2 * math.pi * step / 8:g}") for step in range(8))
@@ -33,7 +36,15 @@ FIGURES = {
 }
 BENCHES = tuple(FIGURES)
 
+# the hold of the 0, which the hand check needs beside the table's figures
+ZERO = "hold_us_bit2"
+NEEDS = {"tran": (*FIGURES["tran"], ZERO), "ripple": FIGURES["ripple"]}
+
 HOLD_ROW = "bit_hold"
+
+# relative bands of the hand check, as in the tran bench's own tests
+HOLD_BAND = 0.05
+SUPPLY_BAND = 0.10
 
 
 @dataclass(frozen=True)
@@ -75,7 +86,7 @@ def gather(out, corners, phases, benches=BENCHES):
     for bench in benches:
         runs = signoff_runs.collect(out, bench, list(corners), ("phase",) if swept else (),
                                     expected=len(corners) * len(phases))
-        signoff_runs.require(runs, FIGURES[bench])
+        signoff_runs.require(runs, NEEDS[bench])
         keyed = {}
         for run in runs:
             phase = dict(run.at).get("phase", 0.0)
@@ -119,24 +130,114 @@ def where(run):
     return f"{run.corner}, phase {run.phase:g}" if run.swept else run.corner
 
 
-def report(runs, rows, name):
+# the hand check
+
+@dataclass(frozen=True)
+class HandCheck:
+    figure: str
+    run: Run
+    simulated: float
+    hand: float
+    band: float
+
+    @property
+    def error(self):
+        return self.simulated / self.hand - 1
+
+    @property
+    def holds(self):
+        return abs(self.error) <= self.band
+
+
+def hand_corners(config=CONFIG, path=LIMITS):
+    """The study's crossings and the locked corners by name, each with the fields the sizing needs."""
+    found = {corner.name: corner for corner in signoff_runs.corners(path)}
+    found.update({corner.name: corner for corner in signoff_runs.corners(config)})
+    return found
+
+
+def hand_hold(corner, tables, devices):
+    """The bit less the fall of the hold node to inverter A's lower threshold, with a typical I1, in us."""
+    return 1e6 * sizing.Design().bit - signoff_runs.typical_fall(corner, tables, devices)
+
+
+def hand_current(corner, tables, devices):
+    """The sizing's sum of the supply current of a 1 bit, with a typical I1, in uA."""
+    design = replace(sizing.Design(), sigmas=0.0)
+    try:
+        return 1e6 * sizing.supply_current(design, tables, devices, corner.hand).value
+    except (sizing.SizingError, TableError, ValueError) as error:
+        raise StudyError(f"hand supply current at {corner.name}: {error}") from None
+
+
+def check_hand(rows, corners, tables, devices):
+    """The least tran hold and the greatest supply current, each beside the sizing at its own crossing."""
+    checks = []
+    for figure, band, hand in (("hold_us", HOLD_BAND, hand_hold), ("supply_current_ua", SUPPLY_BAND, hand_current)):
+        row = next((row for row in rows if row[0].bench == "tran" and row[0].figure == figure), None)
+        if row is None:
+            raise StudyError(f"no tran row judges {figure}, so the hand check has nothing to compare")
+        run = row[1]
+        if run.corner not in corners:
+            raise StudyError(f"{where(run)} is a corner of neither the study nor the limits")
+
+        # bit less the fall is the hold of a 0, so the least hold must be that of the 0
+        if figure == "hold_us" and not math.isclose(run.figures[ZERO], run.figures["hold_us"], abs_tol=1e-3):
+            raise StudyError(f"the least tran hold, {run.figures['hold_us']:g} us at {where(run)}, is not of "
+                             f"the 0 ({ZERO} = {run.figures[ZERO]:g} us)")
+
+        value = hand(corners[run.corner], tables, devices)
+        if not value > 0:
+            raise StudyError(f"hand {figure} at {where(run)} is {value:g}")
+        checks.append(HandCheck(figure, run, run.figures[figure], value, band))
+    return checks
+
+
+# report
+
+def heading(name):
+    return signoff_runs.heading("crossings", "crossings", "Crossings", name)
+
+
+def failure(name, error):
+    return signoff_runs.failure(heading(name), name, error)
+
+
+def report(runs, rows, checks, name):
     verdict = "every gating figure holds" if all(not failed for limit, _, _, failed in rows if limit.gates) \
         else "a gating figure fails"
+    agreed = all(check.holds for check in checks)
     crossings = len({(run.corner, run.phase) for run in runs})
     benches = [bench for bench in BENCHES if any(run.bench == bench for run in runs)]
-    lines = [f".. generated by make crossings (python -m receivercells.studies.crossings) in run \"{name}\"",
-             "", "Crossings", "=========", "",
-             f"The {' and '.join(benches)} benches were run on the schematic at {crossings} crossings of the "
-             f"operating ranges that the locked corners leave out, in run \"{name}\". The ripple bench is the "
-             f"tran bench with 50 mVpp of 1 MHz square ripple on the supply. Result: {verdict}.", "",
-             ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Figure", "     - Limit",
-             "     - Worst", "     - Margin", "     - At", "     - Runs outside"]
+    lines = heading(name) + [
+        f"The {' and '.join(benches)} benches were run on the schematic at {crossings} crossings of the "
+        f"operating ranges that the locked corners leave out, in run \"{name}\". The ripple bench is the "
+        f"tran bench with 50 mVpp of 1 MHz square ripple on the supply. Result: {verdict}, and the hand "
+        f"check {'holds' if agreed else 'fails'}.", "",
+        ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Figure", "     - Limit",
+        "     - Worst", "     - Margin", "     - At", "     - Runs outside"]
     for limit, run, value, failed in rows:
         relation = "at least" if limit.sense == "min" else "at most"
         note = "" if limit.gates else " (stretch)"
         lines += [f"   * - {limit.bench}", f"     - {limit.figure}", f"     - {relation} {limit.bound:g}{note}",
                   f"     - {value:g}", f"     - {limit.margin(value):g}", f"     - {where(run)}",
                   f"     - {len(failed)}"]
+
+    lines += ["", "Hand check", "----------", "",
+              "The least tran hold and the greatest supply current are set beside the sizing at the crossing "
+              "where each occurs, with a typical I1. The hold, which is that of the 0, must lie within "
+              f"{100 * HOLD_BAND:g} percent of the bit less the hand fall of the hold node from vdd to inverter "
+              f"A's lower threshold. The supply current must lie within {100 * SUPPLY_BAND:g} percent of the "
+              "hand sum of the bias, the tail, the sink, I1, inverter A's bias and the charge of both loads. "
+              "Both gate the study, and a factor of 2 in the fall or in the current lies outside.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Worst", "     - At",
+              "     - Hand", "     - Difference (%)", "     - Band (%)", "     - Result"]
+    for check in checks:
+        places = 1 if check.figure == "hold_us" else 3
+        lines += [f"   * - tran {check.figure}", f"     - {check.simulated:g}", f"     - {where(check.run)}",
+                  f"     - {check.hand:.{places}f}", f"     - {100 * check.error:+.2f}", f"     - {100 * check.band:g}",
+                  f"     - {'holds' if check.holds else 'fails'}"]
+
     for bench in benches:
         lines += ["", f".. list-table:: {bench} bench", "   :header-rows: 1", "", "   * - Run"]
         lines += [f"     - {figure}" for figure in FIGURES[bench]]
@@ -162,24 +263,33 @@ def main(argv=None):
 
     try:
         bounds = limits()
+        corners = hand_corners()
+        tables, devices = sizing.Tables(TABLES), sizing.read_sizes()
         runs = []
-        for index, (corners, phases) in enumerate(GROUPS):
+        for index, (names, phases) in enumerate(GROUPS):
             out = OUT / f"group{index + 1}"
-            simulate(corners, phases, out, args.cores)
-            runs += gather(out, corners, phases)
+            simulate(names, phases, out, args.cores)
+            runs += gather(out, names, phases)
         rows = judge(runs, bounds)
-    except StudyError as error:
+        checks = check_hand(rows, corners, tables, devices)
+    except (StudyError, sizing.SizingError) as error:
         print(f"crossings: {error}", file=sys.stderr)
+        args.report.parent.mkdir(parents=True, exist_ok=True)
+        args.report.write_text(failure(args.name, error))
         return 1
 
     args.report.parent.mkdir(parents=True, exist_ok=True)
-    args.report.write_text(report(runs, rows, args.name))
+    args.report.write_text(report(runs, rows, checks, args.name))
     for limit, run, value, failed in rows:
         count = sum(other.bench == limit.bench for other in runs)
         print(f"{limit.bench} {limit.figure}: worst {value:g} at {where(run)}, margin {limit.margin(value):g}, "
               f"{len(failed)} of {count} runs outside")
+    for check in checks:
+        print(f"tran {check.figure}: {check.simulated:g} at {where(check.run)}, hand {check.hand:.5g}, "
+              f"{100 * check.error:+.2f} percent against {100 * check.band:g}, {'holds' if check.holds else 'fails'}")
     print(f"crossings: wrote {args.report}")
-    return 1 if any(failed for limit, _, _, failed in rows if limit.gates) else 0
+    failing = any(failed for limit, _, _, failed in rows if limit.gates) or not all(check.holds for check in checks)
+    return 1 if failing else 0
 
 
 if __name__ == "__main__":
