@@ -94,16 +94,20 @@ Faults
        offset 5 s, psrr 10 s). Benches start from the DC operating point,
        Monte Carlo runs at two typical corners and the MiM capacitor is drawn
        as few large units.
-     - In part. ``make test`` and .ci/run print the time of each stage. The
-       tran bench starts from the DC operating point, and one run on the
-       schematic took 2.2 s on one thread (ss_0C_2v8) against its share of
-       30 s after extraction, so its ``minutes`` is 1. On a clean clone of
-       commit 7883c56 with an empty HOME, pinned to two cores with taskset
-       (2026-12-23), .ci/run took 285 s: venv 12 s, build 1 s, gm/ID tables
-       78 s, pytest 86 s, ring check 1 s and the sign-off of both
-       configurations 107 s. The extracted benches and their times wait for
-       the layout (pending row ``ask_demodulator:spec:bit_hold``), and the
-       ripple, offset and psrr benches for their own rows.
+     - In part. ``make test`` and .ci/run print the time of each stage.
+       Every bench starts from the DC operating point. On the schematic, on
+       one thread, one tran run took 2.2 s (ss_0C_2v8), one ripple run
+       15.8 s (ss_0C_2v0), one offset run 1.7 s and one psrr run 0.9 s
+       (tt_85C_2v8, each with signoff's own time), against shares of 30 s,
+       75 s, 5 s and 10 s after extraction. Each bench's ``minutes`` is about
+       twice its share (tran 1, ripple 2.5, offset 0.2 and psrr 0.35). On a clean
+       clone of commit 4e744f1 with an empty HOME, pinned to two cores with
+       taskset (2026-12-23), .ci/run took 413 s: venv 10 s, build 1 s,
+       gm/ID tables 60 s, pytest 93 s, ring check 0 s and the sign-off of
+       both configurations 249 s, of which the demodulator's 36 tran,
+       ripple and psrr runs and 80 offset samples took 175 s. The extracted
+       benches and their times wait for the layout (pending row
+       ``ask_demodulator:spec:bit_hold``).
    * - 4
      - The worst corners are sf and fs, not ss. At 0 C the NMOS VGS is
        0.938 V at fs against 0.907 V at ss, and the PMOS VSG is 1.101 V at sf
