@@ -313,7 +313,7 @@ def hand(monkeypatch):
             return number
         return hand_figure
     monkeypatch.setattr(crossings, "hand_hold", value("hold_us", 1200.0))
-    monkeypatch.setattr(crossings, "hand_current", value("supply_current_ua", 4.0))
+    monkeypatch.setattr(crossings.signoff_runs, "typical_supply_current", value("supply_current_ua", 4.0))
     return asked
 
 
@@ -360,7 +360,7 @@ def test_hand_check_without_a_hand_figure_fails(bounds, monkeypatch):
 def test_hand_figures_at_the_worst_crossings(tables, devices):
     corners = crossings.hand_corners()
     hold = crossings.hand_hold(corners["ff_0C_2v8_high80"], tables, devices)
-    current = crossings.hand_current(corners["ss_85C_2v8_low120"], tables, devices)
+    current = crossings.signoff_runs.typical_supply_current(corners["ss_85C_2v8_low120"], tables, devices)
     assert hold == pytest.approx(1149.5, abs=3.0)
     assert current == pytest.approx(4.09, abs=0.05)
     run = named("ff_0C_2v8_high80")
@@ -373,7 +373,7 @@ def test_hand_figures_without_tables_fail(tmp_path, devices):
     with pytest.raises(crossings.StudyError, match="hand fall at ff_0C_2v8_high80"):
         crossings.hand_hold(corner, crossings.sizing.Tables(tmp_path), devices)
     with pytest.raises(crossings.StudyError, match="hand supply current at ff_0C_2v8_high80"):
-        crossings.hand_current(corner, crossings.sizing.Tables(tmp_path), devices)
+        crossings.signoff_runs.typical_supply_current(corner, crossings.sizing.Tables(tmp_path), devices)
 
 
 # the whole study on made-up runs

@@ -5,10 +5,9 @@ import datetime
 import math
 import pathlib
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from receivercells.gmid import sizing
-from receivercells.gmid.lookup import TableError
 from receivercells.studies import runs as signoff_runs
 from receivercells.studies.runs import Limit, StudyError
 
@@ -133,20 +132,12 @@ def where(run):
 # the hand check
 
 @dataclass(frozen=True)
-class HandCheck:
+class HandCheck(signoff_runs.AgainstHand):
     figure: str
     run: Run
     simulated: float
     hand: float
     band: float
-
-    @property
-    def error(self):
-        return self.simulated / self.hand - 1
-
-    @property
-    def holds(self):
-        return abs(self.error) <= self.band
 
 
 def hand_corners(config=CONFIG, path=LIMITS):
@@ -161,19 +152,10 @@ def hand_hold(corner, tables, devices):
     return 1e6 * sizing.Design().bit - signoff_runs.typical_fall(corner, tables, devices)
 
 
-def hand_current(corner, tables, devices):
-    """The sizing's sum of the supply current of a 1 bit, with a typical I1, in uA."""
-    design = replace(sizing.Design(), sigmas=0.0)
-    try:
-        return 1e6 * sizing.supply_current(design, tables, devices, corner.hand).value
-    except (sizing.SizingError, TableError, ValueError) as error:
-        raise StudyError(f"hand supply current at {corner.name}: {error}") from None
-
-
 def check_hand(rows, corners, tables, devices):
     """The least tran hold and the greatest supply current, each beside the sizing at its own crossing."""
     checks = []
-    for figure, band, hand in (("hold_us", HOLD_BAND, hand_hold), ("supply_current_ua", SUPPLY_BAND, hand_current)):
+    for figure, band, hand in (("hold_us", HOLD_BAND, hand_hold), ("supply_current_ua", SUPPLY_BAND, signoff_runs.typical_supply_current)):
         row = next((row for row in rows if row[0].bench == "tran" and row[0].figure == figure), None)
         if row is None:
             raise StudyError(f"no tran row judges {figure}, so the hand check has nothing to compare")

@@ -212,19 +212,11 @@ def compare(prbs_runs, tran_runs, carrier=CARRIER):
 
 
 @dataclass(frozen=True)
-class FallCheck:
+class FallCheck(runs.AgainstHand):
     corner: str
     simulated: float
     hand: float
     band: float = FALL_BAND
-
-    @property
-    def error(self):
-        return self.simulated / self.hand - 1
-
-    @property
-    def holds(self):
-        return abs(self.error) <= self.band
 
 
 def check_falls(prbs_runs, locked, tables, devices):

@@ -322,13 +322,35 @@ def sigma(values):
 
 # hand figures
 
-def typical_fall(corner, tables, devices):
-    """Fall of the hold node from vdd to inverter A's lower threshold in us, with a typical I1."""
+class AgainstHand:
+    """A simulated figure beside its hand value, held within a band given as a share of the hand value."""
+
+    @property
+    def error(self):
+        return self.simulated / self.hand - 1
+
+    @property
+    def holds(self):
+        return abs(self.error) <= self.band
+
+
+def typical(inequality, what, corner, tables, devices):
+    """An inequality of the sizing at a corner with a typical I1, in its own unit."""
     design = replace(sizing.Design(), sigmas=0.0)
     try:
-        return 1e6 * sizing.fall(design, tables, devices, corner.hand).value
+        return inequality(design, tables, devices, corner.hand).value
     except (sizing.SizingError, TableError, ValueError) as error:
-        raise StudyError(f"hand fall at {corner.name}: {error}") from None
+        raise StudyError(f"hand {what} at {corner.name}: {error}") from None
+
+
+def typical_fall(corner, tables, devices):
+    """Fall of the hold node from vdd to inverter A's lower threshold in us, with a typical I1."""
+    return 1e6 * typical(sizing.fall, "fall", corner, tables, devices)
+
+
+def typical_supply_current(corner, tables, devices):
+    """The sizing's sum of the supply current of a 1 bit in uA, with a typical I1."""
+    return 1e6 * typical(sizing.supply_current, "supply current", corner, tables, devices)
 
 
 # reports
