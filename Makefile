@@ -30,28 +30,33 @@ $(VENV)/.installed: pyproject.toml
 build: venv netlist
 	$(PYTHON) -m receivercells.build
 
-# demodulator netlist from the schematics, one file that holds every subcircuit
+# demodulator netlist from the schematics, one file that holds every subcircuit, and the
+# comparator's own from its schematic alone, for its sign-off as a cell
 NETLIST := build/netlist/ask_demodulator.spice
+COMPARATOR_NETLIST := build/netlist/comparator.spice
 
 # xschem can exit 1 without a netlist when HOME has no .xschem folder, and runs started in the
-# same second can cut a hierarchical netlist short unless undo is kept in memory; the netlist is
+# same second can cut a hierarchical netlist short unless undo is kept in memory; each netlist is
 # written beside its place and renamed, so that a simulation reading it never sees half a file
-NETLIST_NEW := $(NETLIST).new
+define xschem_netlist
+	@rm -f $(2).new
+	xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(dir $(2)) -N $(notdir $(2)).new $(1) || { rm -f $(2) $(2).new; exit 1; }
+	@for cell in $(3); do \
+		awk -v cell=$$cell '$$1 == ".subckt" && $$2 == cell { inside = 1; next } \
+			inside && $$1 == ".ends" { closed = 1; exit } \
+			inside && /^[A-Za-z]/ { devices++ } \
+			END { exit !(closed && devices) }' $(2).new 2>/dev/null || \
+		{ echo "netlist: subcircuit $$cell is missing, empty or cut short in $(2).new" >&2; rm -f $(2) $(2).new; exit 1; }; \
+	done
+	@mv -f $(2).new $(2)
+endef
 
 netlist:
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/xschem" || { echo "netlist: no \$$PDK_ROOT/sky130A/libs.tech/xschem (PDK_ROOT='$$PDK_ROOT')" >&2; exit 1; }
 	@mkdir -p $(dir $(NETLIST)) "$$HOME/.xschem"
-	@rm -f $(NETLIST_NEW)
-	xschem -n -s -q -x --rcfile schematic/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
-		-o $(dir $(NETLIST)) -N $(notdir $(NETLIST_NEW)) schematic/ask_demodulator.sch || { rm -f $(NETLIST) $(NETLIST_NEW); exit 1; }
-	@for cell in ask_demodulator comparator; do \
-		awk -v cell=$$cell '$$1 == ".subckt" && $$2 == cell { inside = 1; next } \
-			inside && $$1 == ".ends" { closed = 1; exit } \
-			inside && /^[A-Za-z]/ { devices++ } \
-			END { exit !(closed && devices) }' $(NETLIST_NEW) 2>/dev/null || \
-		{ echo "netlist: subcircuit $$cell is missing, empty or cut short in $(NETLIST_NEW)" >&2; rm -f $(NETLIST) $(NETLIST_NEW); exit 1; }; \
-	done
-	@mv -f $(NETLIST_NEW) $(NETLIST)
+	$(call xschem_netlist,schematic/ask_demodulator.sch,$(NETLIST),ask_demodulator comparator)
+	$(call xschem_netlist,schematic/comparator.sch,$(COMPARATOR_NETLIST),comparator)
 
 # pictures of the layouts for the reference manual, from a fresh build so that no picture
 # of a cell that has left the library survives
@@ -109,8 +114,15 @@ pytest: venv
 ring-check: build
 	$(MAKE) --no-print-directory ring-check-built
 
+# the comparator's p-tap ring is checked even when a ring cell fails, and the target fails
+# when either check does
 ring-check-built:
-	$(PYTHON) -m receivercells.checks.guard_ring build/gds/ring_*.gds
+	@status=0; \
+	echo "$(PYTHON) -m receivercells.checks.guard_ring build/gds/ring_*.gds"; \
+	$(PYTHON) -m receivercells.checks.guard_ring build/gds/ring_*.gds || status=1; \
+	echo "$(PYTHON) -m receivercells.checks.guard_ring --kind ptap --supply vss build/gds/comparator.gds"; \
+	$(PYTHON) -m receivercells.checks.guard_ring --kind ptap --supply vss build/gds/comparator.gds || status=1; \
+	exit $$status
 
 # sign-off
 define run_signoff

@@ -110,14 +110,17 @@ each error names the parameter and its value (for example
      - every diffusion within 15 um of the centre of a contacted tap of its
        own well, which sets the widest finger of a stack of rows (see Body)
    * - half width
-     - a mirror of odd ratio halves its finger width, so the width must be an
-       even number of 5 nm steps and the half at least 0.42 um
+     - a mirror with an odd ratio halves its finger width, so the width must be
+       an even number of 5 nm steps and the half at least 0.42 um
    * - fingers
      - an even whole number of 2 or more
    * - units
      - a whole multiple of 2 (interdigitated pair) or 4 (centroid pair)
    * - ratio
-     - a whole number of 1 or more (mirror)
+     - a whole number of 1 or more (mirror, and each output of a bias mirror)
+   * - outputs
+     - one to six outputs, each named by a Python identifier other than
+       ``in``, ``s`` and ``b`` (bias mirror)
    * - ring kind
      - ``ptap`` or ``nwell``
    * - body
@@ -136,9 +139,10 @@ Row
 ---
 
 ``draw_row(drawing, kind, width_um, length_um, letters, dummies, y0,
-common_gate=False, x0=0, links=None)`` in receivercells/primitives/device.py
-draws one row and returns a ``Row`` record of its strip and gate positions and
-its bus levels.
+common_gate=False, x0=0, links=None, below="B")`` in
+receivercells/primitives/device.py draws one row and returns a ``Row`` record
+of its strip and gate positions, its bus levels and, in ``drains``, the centre
+of each drain bus below the row by letter.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +157,7 @@ its bus levels.
    * - width_um, length_um
      - finger width and length
    * - letters
-     - the order of the devices, one letter (A or B) a unit
+     - the order of the devices, one letter a unit, A or a letter of below
    * - dummies
      - adds a dummy gate at both ends of the row
    * - y0
@@ -165,6 +169,8 @@ its bus levels.
    * - links
      - x of the left and right link points, where a shorter row in a stack
        takes those of the longest
+   * - below
+     - the letters whose drains have a bus below the row, nearest first
 
 Each letter is a unit of two fingers, drawn as source, drain, source, and
 neighbouring units share their source strip. The row is one diffusion
@@ -187,10 +193,21 @@ dummy gate on the left is contacted below, the one on the right above, and
 each is tied on li1 to the outer source strip, so it sits at the source
 potential.
 
-With ``common_gate``, the gates of both letters are contacted above the row on
+With ``common_gate``, the gates of every letter are contacted above the row on
 one li1 bus that ends at the pad on the left, and both dummy gates are
 contacted below. The drain bus of A then ends at the last drain of A instead
 of the end of the row, because in a mirror it carries the reference alone.
+
+A row with ``common_gate`` can carry more than one letter below (BC, for
+example). Each further letter has its own drain bus 0.6 um (``BUS_PITCH``)
+further from the diffusion than the one before it, and the source bus below
+moves out with them. The space is kept in every row of the stack, also where
+a row does not hold the letter, and a letter's bus is drawn only where the row
+holds it. The bus of the k-th letter below (counted from 0) runs to its own
+link point, k times 0.7 um (``LINK_PITCH``) right of the right one. A row
+that holds a letter that is neither A nor in below is refused, and so is a
+below that holds A or a letter twice, or more than one letter without
+``common_gate``.
 
 The diffusion is enclosed by nsdm (NMOS) or psdm (PMOS) by 0.125 um, and the
 NMOS diffusion also by hvntm by 0.185 um.
@@ -266,9 +283,9 @@ widest finger in every sign-off.
 Unit device
 -----------
 
-``unit_device(name, kind, width, length, fingers, body="strips")`` draws one
-multi-finger device as a row of A units without dummies, with its body taps.
-The finger count must be even, because the device is drawn as
+``unit_device(name, kind, width, length, fingers, body="strips", rows=None)``
+draws one multi-finger device as a row of A units without dummies, with its
+body taps. The finger count must be even, because the device is drawn as
 source-drain-source units that share their sources.
 
 .. list-table::
@@ -287,6 +304,8 @@ source-drain-source units that share their sources.
      - number of fingers, even
    * - body
      - ``strips`` or ``ring`` (see Body)
+   * - rows
+     - a list that receives the drawn ``Row``, for a cell that routes to it
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +334,7 @@ source-drain-source units that share their sources.
 Pair
 ----
 
-``pair(name, kind, width, length, units, style, body="strips")`` in
+``pair(name, kind, width, length, units, style, body="strips", rows=None)`` in
 receivercells/primitives/pair.py draws two matched devices, A and B, each of
 ``units`` two-finger units of width by length um.
 
@@ -337,6 +356,9 @@ receivercells/primitives/pair.py draws two matched devices, A and B, each of
      - ``interdigitated`` or ``centroid``
    * - body
      - ``strips`` or ``ring`` (see Body)
+   * - rows
+     - a list that receives the drawn ``Row`` records, top first, for a cell
+       that routes to them
 
 The interdigitated style is one row of ABBA repeated, for example ABBAABBA for
 four units a device. The centroid style is two rows, ABBA repeated over BAAB
@@ -384,10 +406,15 @@ The centroid pair stacks two rows between its taps, so its widest finger is
 Mirror
 ------
 
-``mirror(name, kind, width, length, ratio, body="strips")`` in
-receivercells/primitives/mirror.py draws a 1:ratio current mirror of
-two-finger units of width by length um, with the reference on the centroid of
-the outputs.
+``bias_mirror(name, kind, width, length, outputs, body="strips", rows=None)``
+in receivercells/primitives/mirror.py draws a current mirror of two-finger
+units of width by length um, with one diode-connected reference and one or
+more outputs on a common gate. ``outputs`` maps the port name of each output
+to its ratio in reference units (for example ``{"tail": 10, "sink": 20}``),
+and every output lies on the centroid of the reference.
+``mirror(name, kind, width, length, ratio, body="strips", rows=None)`` is the
+bias mirror of one output named out, ``{"out": ratio}``. Every mirror of the
+library is drawn by ``mirror``.
 
 .. list-table::
    :header-rows: 1
@@ -401,37 +428,84 @@ the outputs.
      - ``nfet`` or ``pfet``
    * - width, length
      - finger width and length in um
+   * - outputs
+     - port name and ratio of each output, in the order of their drain buses
+       below the rows (``bias_mirror``)
    * - ratio
-     - number of output units for the one reference unit
+     - number of output units for the one reference unit (``mirror``)
    * - body
      - ``strips`` or ``ring`` (see Body)
+   * - rows
+     - a list that receives the drawn ``Row`` records of the chosen fold, top
+       first, for a cell that routes to them
 
-For an even ratio the reference is one unit and the output ratio units. For
-an odd ratio no output unit is left for the reference to sit between, so every
-unit is split into two units of half the finger width, and the reference is
-two half units and the output 2 ratio half units. The devices keep their total
-width and length. ``mirror_letters(ratio)`` writes the units as one palindrome
-with the reference (A) at its centre, for example BAB for a ratio of 2, BAAB
-for 1 and BBBABBB for 6.
+Where every ratio is even, the reference is one unit and each output ratio
+units. An odd ratio cannot be split evenly over the two halves of the array,
+so where any ratio is odd, every unit of the mirror is split into two units of
+half the finger width. The reference is then two half units and each output 2
+ratio half units, and the devices keep their total width and length. The
+error for a width that cannot be halved names the odd ratio.
+
+``output_letters(ratios)`` writes the units as one palindrome with the
+reference (A) at its centre and the outputs lettered B, C, D and on, in the
+order of ``outputs``. Each half of the palindrome holds half the units of
+every output. The n units of an output in one half sit at the middles of n
+equal parts of that half, and where two outputs fall on one place the earlier
+comes first. The other half is the mirror image, so every output has units on
+both sides of the reference. ``mirror_letters(ratio)`` is the palindrome of
+one output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Outputs
+     - Palindrome
+   * - ``{"out": 1}``
+     - BAAB (half units)
+   * - ``{"out": 2}``
+     - BAB
+   * - ``{"out": 6}``
+     - BBBABBB
+   * - ``{"low": 2, "high": 4}``
+     - CBCACBC
+   * - ``{"low": 1, "high": 2}``
+     - CBCAACBC (half units)
+   * - ``{"x": 2, "y": 2, "z": 2}``
+     - BCDADCB
+   * - ``{"tail": 10, "sink": 20}``
+     - CBCCBCCBCCBCCBC A CBCCBCCBCCBCCBC
 
 The palindrome is cut in reading order into rows whose unit counts are equal
 in rows that mirror each other about the middle (``row_lengths`` and
 ``fold``), and every row is centred on the longest. Each unit then faces a
 unit of its own letter through the centre of the array, so the centroids of
-the reference and of the outputs coincide in both directions, and the
+the reference and of each output coincide in both directions, and the
 reference lies in the middle row or, for an even number of rows, in the two
-middle rows. Of the folds whose rows keep their diffusion within the latch-up
-distance, the generator takes the one of least area whose length is at most 4
-times its height, or the one of least length to height where none is.
+middle rows. The folds are drawn from one row upward, and the first fold
+whose rows break the latch-up check (see Body) ends the search, because more
+rows only take the middle of the stack further from the taps. Of the folds
+drawn before it, the generator takes the one of least area whose length is
+at most 4 times its height, or the one of least length to height where none
+is. A mirror whose single row breaks the check is refused with the latch-up
+error.
 
 Every row is drawn with ``common_gate`` and a dummy gate at both ends, tied to
 the source, and the rows share their source buses as in the centroid pair.
-The gate pads of the rows are joined by a met1 link at the left. The drain
-buses of the reference end at the reference, are joined by a met1 link at
-the left end, and the lowest comes down to its gate pad with a via to met2 at
-the drain end only (``draw_link`` with ``vias=(True, False)``), which makes the
-reference diode-connected. The output drain buses are joined by a met1 link at
-the right end.
+Every gate of the reference and of the outputs is on the one gate bus above
+its row, and the gate pads of the rows are joined by a met1 link at the left.
+The drain buses of the reference end at the reference, are joined by a met1
+link at the left end, and the lowest comes down to its gate pad with a via to
+met2 at the drain end only (``draw_link`` with ``vias=(True, False)``), which
+makes the reference diode-connected.
+
+Each output has its own drain bus below the rows (see Row), next to the row
+for the first output and 0.6 um further out for each one after it, so every
+row grows by 0.6 um below for each output after the first. The drain buses of
+the k-th output (counted from 0) are joined by a met1 link k times 0.7 um
+right of the right link point, where its port is labelled, and the body
+strips or ring are placed beyond the outermost link. Where a link passes the
+drain bus of another output, the two cross on met1 and met2 without a via.
 
 .. list-table::
    :header-rows: 1
@@ -444,16 +518,51 @@ the right end.
      - met2
      - reference drain and common gate, left end of the upper drain bus of the
        first reference row
-   * - out
+   * - each output (out for ``mirror``)
      - met2
-     - drain of the output units, right end of the lower drain bus of the
-       first output row
+     - drain of that output's units, at its own link on its drain bus in the
+       first row that holds it
    * - s
      - met2
      - common source and the dummy gates, upper source bus of the top row
    * - b
      - met1
      - body, upper tap strip or ring
+
+The extra drain buses take the middle of a stack further from its taps, and
+the widest finger of a mirror of two outputs is narrower than the one-bus
+limits under Body. The table gives the widest fingers that the drawn check
+accepts for two outputs, and 5 nm more is refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Stacked rows
+     - Widest finger, strips (um)
+     - Widest finger, ring (um)
+   * - 1
+     - 25.07
+     - 24.95
+   * - 2
+     - 12.235
+     - 12.175
+   * - 3
+     - 6.01
+     - 5.97
+   * - 4
+     - 4.355
+     - 4.325
+   * - 5
+     - 2.195
+     - 2.17
+
+The comparator (receivercells/cells/comparator.py) draws its tail and its
+second-stage sink from the bias unit m6 (nfet_g5v0d10v5, 5.05 um by 8 um
+fingers) as one bias mirror with ``{"tail": 10, "sink": 20}``. Its 31 units
+fold into the three rows CBCCBCCBCC, BCCBCACBCCB and CCBCCBCCBC, within the
+three-row limit of 6.01 um, and the comparator routes to the tail and sink
+links through the rows that it receives.
 
 .. figure:: pictures/mirror_large.png
 
@@ -617,11 +726,18 @@ Ring check
 A ring with a segment missing is still one connected net, so LVS and RC
 extraction see the same circuit as with a closed ring. The ring check
 (receivercells/checks/guard_ring.py) is therefore the only check that catches
-a missing segment. ``make ring-check`` builds the layouts and runs it on
-build/gds/ring_*.gds, and ``make ring-check-built`` runs it on the layouts
-already built. ``make test`` runs it as its ring-check stage on the nine ring
-cells in CI. It can also be run as ``python -m receivercells.checks.guard_ring
-[--supply PORT] [--kind KIND] GDS ...``.
+a missing segment. It proves one closed loop of tap, licon, li1, mcon and met1
+around every gate of a cell, tied by metal and cuts alone to its supply port
+and to no other port. The cell can be a ring cell or a cell that holds other
+devices with their own body taps, such as the comparator.
+
+``make ring-check`` builds the layouts and runs the check twice, on every ring
+cell (build/gds/ring_*.gds) and on the comparator with ``--kind ptap --supply
+vss``. The comparator is checked even when a ring cell fails, and the target
+fails when either run does. ``make ring-check-built`` runs both on the layouts
+already built, and ``make test`` runs it as its ring-check stage in CI, on the
+nine ring cells and the comparator. The check can also be run as ``python -m
+receivercells.checks.guard_ring [--supply PORT] [--kind KIND] GDS ...``.
 
 For each GDS file the check reads the one top cell, flattens it and takes the
 gates as poly over diff. The cell passes when a tap loop encloses every gate
@@ -632,13 +748,30 @@ and, over that loop, all of the following hold:
   unbroken chain around the gates.
 * For ``ptap``, psdm covers the ring tap and no n-well lies under it. For
   ``nwell``, nsdm and n-well cover it.
-* A met1 label of the supply port lies on met1 joined to the ring's met1 loop.
+* The ring's net carries a label of the supply port and of no other port.
 
 For the chain, each cut is grown by 0.18 um (licon) or 0.195 um (mcon) before
 the cuts are merged. That is 10 nm more than half the widest gap the generator
 leaves at a corner (the rule spacing plus half a pitch), and one missing cut
 still breaks the chain. Where more than one tap loop encloses the gates, one
 that passes is enough.
+
+The ring's net is traced from its met1 loop through metal and cuts alone.
+mcon joins li1 and met1, via joins met1 and met2, via2 joins met2 and met3,
+and via3 joins met3 or, where it lands on capm, the MiM top plate to met4.
+Licon is never followed, because it would join the source and drain of a
+device through its diffusion. A body tap or a source tied to the ring is
+therefore part of its net, and a drain that meets that source only through
+the diffusion is not. A label counts where it lies on its own metal of the net
+(a met2 label on met2, for example). The supply must be among the labels, and
+any other port on the net fails the cell with a reason such as ``ring is tied
+to vss and also to ibias``, ``ring is tied to ibias, not vss`` or ``ring is
+not tied to vss``.
+
+Where no tap loop encloses the gates, the straps and cuts are still judged
+over every tap shape and reported. The implant and well are then not judged,
+because the body taps of the devices inside (n-taps in their own n-wells
+among them) would be taken for the ring.
 
 .. list-table::
    :header-rows: 1
@@ -647,12 +780,12 @@ that passes is enough.
    * - Option
      - Description
    * - ``gds``
-     - GDS files, one ring cell each
+     - GDS files, one cell each
    * - ``--supply``
      - port the ring is tied to (default ``b``)
    * - ``--kind``
      - ``ptap`` or ``nwell`` (default from the cell name, ``ring_ptap_*`` or
-       ``ring_nwell_*``)
+       ``ring_nwell_*``), which a cell of another name needs
 
 The check prints one line a file.
 
@@ -664,7 +797,8 @@ The check prints one line a file.
      - Meaning
    * - ``PASS cell: closed ptap ring of tap, licon, li1, mcon and met1 around
        18 gates, tied to b``
-     - the ring is closed, contacted, strapped, of its kind and tied
+     - the ring is closed, contacted, strapped, of its kind and tied to the
+       supply alone
    * - ``FAIL cell: reason; reason``
      - each failed condition, for example ``no closed tap loop encloses the
        18 gates``
@@ -674,12 +808,15 @@ The check prints one line a file.
    * - ``FAIL cell: check stopped (error)``
      - the check could not finish
 
-The exit status is 0 when every file passes, 1 when any fails and 2 for a
-usage error. When no ring layout has been built, the file pattern reaches the
-check unexpanded and fails as not found. The planted fault cut_ring_segment
+The comparator passes with ``PASS comparator: closed ptap ring of tap, licon,
+li1, mcon and met1 around 138 gates, tied to vss``. The exit status is 0 when
+every file passes, 1 when any fails and 2 for a usage error. When no ring
+layout has been built, the file pattern reaches the check unexpanded and fails
+as not found. The planted fault cut_ring_segment
 (tests/faults/cut_ring_segment.patch) drops the left side of every ring loop,
 and ``make ring-check-built`` fails on it with ``no closed tap loop encloses
-the 18 gates`` for ring_ptap_small and the like for every ring cell.
+the 18 gates`` for ring_ptap_small, the like for every ring cell and ``no
+closed tap loop encloses the 138 gates`` for the comparator.
 
 Library cells
 -------------

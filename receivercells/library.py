@@ -1,7 +1,8 @@
-"""The primitive cells at the sizes the demodulator uses."""
+"""The library's cells: the primitives at the sizes the demodulator uses, and the demodulator's own cells."""
 
 from functools import partial
 
+from .cells.comparator import comparator
 from .primitives.capacitor import capacitor
 from .primitives.device import unit_device, widest_finger
 from .primitives.mirror import mirror
@@ -68,3 +69,6 @@ CELLS["pair_centroid_odd_grid"] = partial(
 CELLS["mirror_odd_grid"] = partial(mirror, "mirror_odd_grid", "nfet", 1.455, 4.005, 4)
 CELLS["ring_ptap_odd_grid"] = partial(
     pair, "ring_ptap_odd_grid", "nfet", 1.455, 1.705, 2, "interdigitated", body="ring")
+
+# cells of the demodulator, sized by design/ask_demodulator_sizes.toml
+CELLS["comparator"] = partial(comparator, "comparator")

@@ -9,8 +9,9 @@ import pytest
 from receivercells import layers
 from receivercells.checks import guard_ring as check
 from receivercells.library import CELLS, PAIRS, RINGS
-from receivercells.primitives.drawing import Drawing
-from receivercells.primitives.guard_ring import RING, RING_GAP, draw_ring
+from receivercells.primitives.device import unit_device
+from receivercells.primitives.drawing import Drawing, nm
+from receivercells.primitives.guard_ring import RING, RING_GAP, STRIP, draw_ring
 from receivercells.primitives.pair import pair
 from faulted import patched_copy
 from layout import Nets
@@ -167,7 +168,7 @@ def test_supply_option(supply, status, tmp_path, capsys):
                         capsys=capsys)
     assert result == status
     if status:
-        assert lines == [f"FAIL ring_nwell_small: ring is not tied to {supply}"]
+        assert lines == [f"FAIL ring_nwell_small: ring is tied to b, not {supply}"]
 
 
 @pytest.mark.parametrize("name, kind, reasons", [
@@ -343,6 +344,197 @@ def test_command_line(tmp_path):
         assert result.returncode == 2
         assert "usage:" in result.stderr
         assert "Traceback" not in result.stderr
+
+
+# an nmos pair and a pmos unit device, each with its own body taps, in one p-tap ring tied
+# to vss, with the device ports it labels renamed to ports of the composite
+PORTS = {"pmos": {"g": "ibias", "d": "ibias", "b": "vdd"},
+         "nmos": {"ga": "inp", "gb": "inn", "da": "out"}}
+COMPOSITE_GAP = 2.0
+
+
+def composite(pmos_body="strips", supply_label=True, ports=PORTS):
+    devices = {"pmos": unit_device("pmos", "pfet", 2.0, 1.0, 2, body=pmos_body),
+               "nmos": pair("nmos", "nfet", 2.0, 1.0, 2, "interdigitated")}
+    drawing = Drawing("composite")
+    x = 0.0
+    for name, device in devices.items():
+        (left, bottom), (right, _) = device.bounding_box()
+        for polygon in device.polygons:
+            drawing.cell.add(polygon.copy().translate(x - left, -bottom))
+        for label in device.labels:
+            if label.text in ports[name]:
+                label_x, label_y = label.origin
+                drawing.cell.add(gdstk.Label(ports[name][label.text],
+                                             (label_x + x - left, label_y - bottom),
+                                             layer=label.layer, texttype=label.texttype))
+        x = round(x + right - left + COMPOSITE_GAP, 3)
+
+    (left, bottom), (right, top) = drawing.cell.bounding_box()
+    draw_ring(drawing, "ptap", nm(left) - RING_GAP, nm(bottom) - RING_GAP,
+              nm(right) + RING_GAP, nm(top) + RING_GAP)
+    if supply_label:
+        drawing.label(layers.MET1, "vss", nm(left + right) // 2, nm(top) + RING_GAP + RING // 2)
+    return drawing.cell
+
+
+def composite_gates():
+    return len(Nets(composite()).gates)
+
+
+def check_composite(cell, tmp_path, capsys):
+    return run("--kind", "ptap", "--supply", "vss", write(cell, tmp_path), capsys=capsys)
+
+
+def shape_at(cell, layer, text):
+    """The polygon of layer under the label text."""
+    (point,) = [label.origin for label in cell.labels if label.text == text
+                and (label.layer, label.texttype) == layers.LABEL_OF[layer]]
+    (found,) = [polygon for polygon in cell.polygons
+                if on(polygon, layer) and polygon.contain(point)]
+    return found
+
+
+def ring_met1_centre(cell, side):
+    """x of the centre line of the ring's met1 on its left or right side."""
+    left, _, right, _ = ring_box(cell)
+    return left + WIDTH / 2 if side == "left" else right - WIDTH / 2
+
+
+def rectangle(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def met2_strap(cell, x, bus):
+    """A met2 strap at the height of bus from the ring's met1 at x to the bus, with a via on the ring."""
+    (bus_left, low), (bus_right, high) = bus.bounding_box()
+    end = bus_left + 0.1 if x < bus_left else bus_right - 0.1
+    metal, via = STRIP / 1000, 0.15
+    centre = (low + high) / 2
+    rectangle(cell, layers.MET2, min(x - metal / 2, end), low, max(x + metal / 2, end), high)
+    rectangle(cell, layers.VIA, x - via / 2, centre - via / 2, x + via / 2, centre + via / 2)
+
+
+@pytest.mark.parametrize("pmos_body", ["strips", "ring"])
+def test_composite_ring_passes(pmos_body, tmp_path, capsys):
+    """The pmos body may be its own n-tap ring, which encloses only the pmos gates."""
+    cell = composite(pmos_body)
+    status, lines = check_composite(cell, tmp_path, capsys)
+    assert status == 0, lines
+    assert lines == [f"PASS composite: closed ptap ring of tap, licon, li1, mcon and met1 "
+                     f"around {len(Nets(cell).gates)} gates, tied to vss"]
+
+
+def test_composite_segment_cut_fails(tmp_path, capsys):
+    cell = composite()
+    cut = without(cell, left_side(cell), layers.TAP, layers.LI, layers.MET1)
+    status, lines = check_composite(cut, tmp_path, capsys)
+    assert status == 1
+    assert lines[0].startswith(f"FAIL composite: no closed tap loop encloses the "
+                               f"{composite_gates()} gates; li1 does not close a loop")
+    # the body taps inside, n-taps among them, are not judged as the ring
+    assert "psdm" not in lines[0] and "nwell" not in lines[0]
+
+
+def test_composite_gate_outside_fails(tmp_path, capsys):
+    cell = composite()
+    _, bottom, right, _ = ring_box(cell)
+    x = right + 2.0
+    rectangle(cell, layers.DIFF, x - 0.5, bottom + 2.0, x + 0.5, bottom + 3.0)
+    rectangle(cell, layers.POLY, x - 0.25, bottom + 1.8, x + 0.25, bottom + 3.2)
+    status, lines = check_composite(cell, tmp_path, capsys)
+    assert status == 1
+    assert lines[0].startswith(f"FAIL composite: no closed tap loop encloses the "
+                               f"{composite_gates() + 1} gates")
+
+
+def test_composite_untied_fails(tmp_path, capsys):
+    status, lines = check_composite(composite(supply_label=False), tmp_path, capsys)
+    assert (status, lines) == (1, ["FAIL composite: ring is not tied to vss"])
+
+
+def test_composite_tied_to_another_port_fails(tmp_path, capsys):
+    cell = composite()
+    for label in cell.labels:
+        if label.text == "vss":
+            label.text = "ibias"
+    status, lines = check_composite(cell, tmp_path, capsys)
+    assert (status, lines) == (1, ["FAIL composite: ring is tied to ibias, not vss"])
+
+
+@pytest.mark.parametrize("port, side", [("ibias", "left"), ("out", "right")])
+def test_composite_shorted_by_met2_fails(port, side, tmp_path, capsys):
+    """A met2 strap with a via joins the ring to the drain bus of another port."""
+    cell = composite()
+    met2_strap(cell, ring_met1_centre(cell, side), shape_at(cell, layers.MET2, port))
+    status, lines = check_composite(cell, tmp_path, capsys)
+    assert (status, lines) == (1, [f"FAIL composite: ring is tied to vss and also to {port}"])
+
+
+def test_composite_two_other_ports_fail(tmp_path, capsys):
+    cell = composite(supply_label=False)
+    met2_strap(cell, ring_met1_centre(cell, "left"), shape_at(cell, layers.MET2, "ibias"))
+    met2_strap(cell, ring_met1_centre(cell, "right"), shape_at(cell, layers.MET2, "out"))
+    status, lines = check_composite(cell, tmp_path, capsys)
+    assert (status, lines) == (1, ["FAIL composite: ring is tied to ibias and out, not vss"])
+
+
+def test_composite_source_on_the_ring_passes(tmp_path, capsys):
+    """The nmos source joined to the ring leaves its drains off the ring's net, because
+    licon and diffusion are never followed."""
+    cell = composite(ports=dict(PORTS, nmos=dict(PORTS["nmos"], s="vss")))
+    met2_strap(cell, ring_met1_centre(cell, "right"), shape_at(cell, layers.MET2, "vss"))
+    status, lines = check_composite(cell, tmp_path, capsys)
+    assert status == 0, lines
+
+
+def test_composite_tied_through_met2_passes(tmp_path, capsys):
+    """The only vss label lies on met2 over the ring, joined to the ring's met1 by a via."""
+    cell = composite(supply_label=False)
+    left, _, right, top = ring_box(cell)
+    x, y = (left + right) / 2, top - WIDTH / 2
+    rectangle(cell, layers.MET2, x - 1.0, y - 0.2, x + 1.0, y + 0.2)
+    rectangle(cell, layers.VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    cell.add(gdstk.Label("vss", (x + 0.5, y), layer=layers.MET2_LABEL[0],
+                         texttype=layers.MET2_LABEL[1]))
+    status, lines = check_composite(cell, tmp_path, capsys)
+    assert status == 0, lines
+    assert lines[0].endswith("tied to vss")
+
+
+def test_composite_label_off_its_metal_fails(tmp_path, capsys):
+    """A vss label on the met2 label layer over the ring's met1, with no met2 under it."""
+    cell = composite()
+    for label in cell.labels:
+        if label.text == "vss":
+            label.layer, label.texttype = layers.MET2_LABEL
+    status, lines = check_composite(cell, tmp_path, capsys)
+    assert (status, lines) == (1, ["FAIL composite: ring is not tied to vss"])
+
+
+@pytest.mark.parametrize("on_plate, status, expected", [
+    (True, 0, "PASS composite: closed ptap ring of tap, licon, li1, mcon and met1 around "
+              "{gates} gates, tied to vss"),
+    (False, 1, "FAIL composite: ring is tied to vss and also to ibias"),
+])
+def test_composite_capacitor_on_the_ring(on_plate, status, expected, tmp_path, capsys):
+    """The ring reaches a met3 bottom plate through met2, and met4 labelled ibias lands on a
+    via3, which joins met4 to the capm top plate when on it and to the met3 when beside it."""
+    cell = composite()
+    left, _, right, top = ring_box(cell)
+    x, y = (left + right) / 2, top - WIDTH / 2
+    rectangle(cell, layers.MET2, x - 1.0, y - 0.2, x + 1.0, y + 0.2)
+    rectangle(cell, layers.VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rectangle(cell, layers.VIA2, x + 0.4, y - 0.1, x + 0.6, y + 0.1)
+    rectangle(cell, layers.MET3, x, y - 3.0, x + 5.0, y + 3.0)
+    rectangle(cell, layers.CAPM, x + 1.5, y - 2.0, x + 3.5, y + 2.0)
+    via = (x + 2.5, y) if on_plate else (x + 1.0, y + 2.5)
+    rectangle(cell, layers.VIA3, via[0] - 0.1, via[1] - 0.1, via[0] + 0.1, via[1] + 0.1)
+    rectangle(cell, layers.MET4, x + 0.8, y - 0.5, x + 3.0, y + 2.8)
+    cell.add(gdstk.Label("ibias", (x + 2.9, y + 2.7), layer=layers.MET4_LABEL[0],
+                         texttype=layers.MET4_LABEL[1]))
+    expected = expected.format(gates=composite_gates())
+    assert check_composite(cell, tmp_path, capsys) == (status, [expected])
 
 
 def test_cut_ring_segment_fault_fails(tmp_path):

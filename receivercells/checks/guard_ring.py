@@ -1,4 +1,5 @@
-"""Prove that a guard ring cell is closed, contacted, strapped, of its kind and tied."""
+"""Prove that the guard ring around every gate of a cell is closed, contacted, strapped, of its
+kind and tied to its supply port alone."""
 
 import argparse
 import sys
@@ -17,6 +18,16 @@ MARGIN = 0.01
 GROW = {
     "licon": (rules.LICON_2 + (rules.LICON_1 + rules.LICON_2) / 2) / 2 + MARGIN,
     "mcon": (rules.CT_2 + (rules.CT_1 + rules.CT_2) / 2) / 2 + MARGIN,
+}
+
+# conductors of the ring's net
+METALS = {
+    "li1": layers.LI,
+    "met1": layers.MET1,
+    "met2": layers.MET2,
+    "met3": layers.MET3,
+    "capm": layers.CAPM,
+    "met4": layers.MET4,
 }
 
 
@@ -80,26 +91,84 @@ def kind_from_name(name):
     return None
 
 
+def listed(names):
+    names = sorted(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 class Drawn:
     """The merged shapes of the layers the check reads."""
 
     def __init__(self, layout, cell):
         self.tap = shapes(layout, cell, layers.TAP)
         self.licon = shapes(layout, cell, layers.LICON)
-        self.li = shapes(layout, cell, layers.LI)
         self.mcon = shapes(layout, cell, layers.MCON)
-        self.met1 = shapes(layout, cell, layers.MET1)
         self.nwell = shapes(layout, cell, layers.NWELL)
         self.psdm = shapes(layout, cell, layers.PSDM)
         self.nsdm = shapes(layout, cell, layers.NSDM)
         self.gates = (shapes(layout, cell, layers.POLY) & shapes(layout, cell, layers.DIFF)).merged()
-        self.labels = texts(layout, cell, layers.MET1_LABEL)
+
+        # metal, cuts and labels of the net
+        self.metal = {name: shapes(layout, cell, layer) for name, layer in METALS.items()}
+        self.li = self.metal["li1"]
+        self.met1 = self.metal["met1"]
+        self.labels = {name: texts(layout, cell, layers.LABEL_OF[layer])
+                       for name, layer in METALS.items() if layer in layers.LABEL_OF}
+
+        # a via3 on capm lands on the top plate, which is no part of the met3 under it
+        via3 = shapes(layout, cell, layers.VIA3)
+        self.joins = [
+            (self.mcon, "li1", "met1"),
+            (shapes(layout, cell, layers.VIA), "met1", "met2"),
+            (shapes(layout, cell, layers.VIA2), "met2", "met3"),
+            (via3.not_overlapping(self.metal["capm"]), "met3", "met4"),
+            (via3.overlapping(self.metal["capm"]), "capm", "met4"),
+        ]
+
+    def net(self, start):
+        """Metal of each conductor joined to the met1 under start through cuts.
+
+        Licon is never followed, because it would join a device's source and
+        drain through the diffusion.
+        """
+        net = {name: db.Region() for name in self.metal}
+        net["met1"] = self.met1.overlapping(db.Region(start))
+        count = net["met1"].count()
+        while True:
+            for cuts, lower, upper in self.joins:
+                reached = cuts.overlapping(net[lower]) + cuts.overlapping(net[upper])
+                for name in (lower, upper):
+                    net[name] = self.metal[name].overlapping(net[name] + reached)
+            grown = sum(region.count() for region in net.values())
+            if grown == count:
+                return net
+            count = grown
+
+    def names(self, net):
+        """Texts of the labels that lie on the net, each on its own metal."""
+        return {text.string for name, labels in self.labels.items()
+                for text in labels.interacting(net[name]).each()}
+
+
+def tie(supply, names):
+    """The reason a ring whose net carries these label texts is not tied to supply alone."""
+    others = set(names) - {supply}
+    if supply not in names:
+        if others:
+            return f"ring is tied to {listed(others)}, not {supply}"
+        return f"ring is not tied to {supply}"
+    if others:
+        return f"ring is tied to {supply} and also to {listed(others)}"
+    return None
 
 
 def check_loop(found, kind, supply, ring, dbu):
     """Reasons the straps, cuts, implant and tie of a ring fail.
 
-    Without a tap loop (ring is None) the other layers are judged over every tap shape.
+    Without a tap loop (ring is None) the straps and cuts are judged over
+    every tap shape. The implant and well are then left unjudged, because
+    the body taps of the guarded devices (n-taps in their own n-wells among
+    them) would be taken for the ring.
     """
     reasons = []
     band = db.Region(ring) if ring is not None else found.tap
@@ -121,22 +190,22 @@ def check_loop(found, kind, supply, ring, dbu):
         reasons.append("the mcon cuts on the ring li1 leave a gap")
 
     # implant and well
-    if kind == "ptap":
+    if ring is not None and kind == "ptap":
         if not (band - found.psdm).is_empty():
             reasons.append("psdm does not cover the ring tap of a ptap ring")
         if not (band & found.nwell).is_empty():
             reasons.append("nwell lies under the ring tap of a ptap ring")
-    else:
+    elif ring is not None:
         if not (band - found.nsdm).is_empty():
             reasons.append("nsdm does not cover the ring tap of an nwell ring")
         if not (band - found.nwell).is_empty():
             reasons.append("nwell does not cover the ring tap of an nwell ring")
 
-    # supply label on the met1 joined to the ring
+    # supply label on the ring's net
     if met1_loops:
-        joined = found.met1.interacting(db.Region(met1_loops[0]))
-        if found.labels.with_text(supply, False).interacting(joined).is_empty():
-            reasons.append(f"ring is not tied to {supply}")
+        reason = tie(supply, found.names(found.net(met1_loops[0])))
+        if reason:
+            reasons.append(reason)
     return reasons
 
 
@@ -192,7 +261,7 @@ def check_file(path, kind=None, supply="b"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m receivercells.checks.guard_ring",
                                      description=__doc__)
-    parser.add_argument("gds", nargs="+", help="GDS files, one ring cell each")
+    parser.add_argument("gds", nargs="+", help="GDS files, one cell each")
     parser.add_argument("--supply", default="b", help="port the ring is tied to (default: b)")
     parser.add_argument("--kind", choices=KINDS, help="ring kind (default: from the cell name)")
     args = parser.parse_args(argv)

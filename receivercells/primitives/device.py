@@ -27,6 +27,8 @@ BODY_LINK_X = 1400       # drain link to the inner edge of a body link
 TAP_GAP = 400            # outer bus edge to the body tap
 TAP = nm(rules.DIFFTAP_14)
 LATCH_UP = nm(rules.LU_2)
+LINK_PITCH = 700         # between the links of neighbouring drain buses of one side
+BUS_PITCH = BUS + BUS_GAP
 
 
 def check_size(name, value, minimum, maximum=None):
@@ -73,6 +75,7 @@ class Row:
     links: tuple = (0, 0)
     top: dict = field(default_factory=dict)
     bottom: dict = field(default_factory=dict)
+    drains: dict = field(default_factory=dict)
 
     @property
     def pitch(self):
@@ -94,11 +97,15 @@ def row_nets(letters, dummies):
     return gates, strips
 
 
-def side_levels(width):
-    """y of the gate licons, drain bus and source bus above a row of this width."""
+def side_levels(width, buses=1):
+    """y of the gate licons, first drain bus and source bus above a row of this width.
+
+    Further drain buses of the side stack outward from the first, one
+    BUS_PITCH apart, before the source bus.
+    """
     gate = width + GATE_CUT_GAP
     drain = gate + CUT + 280
-    source = drain + BUS + BUS_GAP
+    source = drain + buses * BUS_PITCH
     return {"gate": gate, "drain": drain, "source": source, "edge": source + BUS}
 
 
@@ -108,7 +115,7 @@ def row_length(gates, length):
 
 
 def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_gate=False,
-             x0=0, links=None):
+             x0=0, links=None, below="B"):
     """Draw one row of gates with its contacts, straps and buses.
 
     Gates of letter A are contacted above the row and their drains run to the
@@ -117,12 +124,23 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_ga
     one bus that ends at the left pad, both dummies are contacted below and
     the drain bus of A ends at the last drain of A.  The row starts at x0, and
     links (left, right) moves its link points out to those of a longer row.
-    Returns the Row, whose top and bottom hold the bus levels.
+    below names the letters whose drains have a bus under the row, nearest
+    first; a bus of each letter is drawn where the row holds that letter, and
+    the bus of the k-th letter reaches its own link, k LINK_PITCH right of the
+    right link.  More than one letter below needs common_gate.
+    Returns the Row, whose top and bottom hold the bus levels and whose
+    drains hold the centre of each lower drain bus by letter.
     """
     check_kind(kind)
     width, length = nm(width_um), nm(length_um)
     gates, strips = row_nets(letters, dummies)
     row = Row(kind, width, length, letters, dummies, y0)
+    stray = sorted(set(letters) - {"A"} - set(below))
+    if stray or "A" in below or len(set(below)) != len(below):
+        raise ValueError(f"row letters {letters!r} do not fit the lower buses {below!r}")
+    if len(below) > 1 and not common_gate:
+        raise ValueError(f"the lower buses {below!r} of a row with more than one drain bus below "
+                         f"need a common gate")
     pitch = row.pitch
     for index, net in enumerate(strips):
         row.strip_x.append(x0 + index * pitch)
@@ -156,8 +174,10 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_ga
             vertical=True)
 
     upper = {key: y0 + value for key, value in side_levels(width).items()}
-    lower = {key: y0 + width - value for key, value in side_levels(width).items()}
+    lower = {key: y0 + width - value for key, value in side_levels(width, len(below)).items()}
     row.top, row.bottom = upper, lower
+    row.drains = {letter: lower["drain"] - index * BUS_PITCH - BUS // 2
+                  for index, letter in enumerate(below)}
 
     # gates, contacted above (A, right dummy) or below (B, left dummy)
     over = nm(rules.LICON_8A)
@@ -201,7 +221,7 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_ga
 
     # gate buses on li1, out to a pad left (A) or right (B) of the row
     pads = {}
-    buses = (("AB", True),) if common_gate else (("A", True), ("B", False))
+    buses = (("A" + below, True),) if common_gate else (("A", True), ("B", False))
     for letter, above in buses:
         placed = [centre for centre, net in zip(centres, row.gate_net) if net in letter]
         if not placed:
@@ -229,8 +249,9 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_ga
             y_low, y_high = strap_low, upper["drain"] + BUS // 2 + via_end
             levels = (upper["drain"] + BUS // 2,)
         else:
-            y_low, y_high = lower["drain"] - BUS // 2 - via_end, strap_high
-            levels = (lower["drain"] - BUS // 2,)
+            level = row.drains[net[1]]
+            y_low, y_high = level - via_end, strap_high
+            levels = (level,)
         drawing.rect(layers.MET1, centre - STRAP // 2, y_low, centre + STRAP // 2, y_high)
         for level in levels:
             drawing.rect(layers.VIA, centre - VIA // 2, level - VIA // 2, centre + VIA // 2, level + VIA // 2)
@@ -244,8 +265,9 @@ def draw_row(drawing, kind, width_um, length_um, letters, dummies, y0, common_ga
         if common_gate:
             last = max(x for x, net in zip(row.strip_x, row.strip_net) if net == "dA") + STRIP // 2 + bus_end
         buses.append((upper["drain"], left_end, last))
-    if "B" in letters:
-        buses.append((lower["drain"] - BUS, x0, right_end))
+    for index, letter in enumerate(below):
+        if letter in letters:
+            buses.append((row.drains[letter] - BUS // 2, x0, right_end + index * LINK_PITCH))
     for level, x_low, x_high in buses:
         drawing.rect(layers.MET2, x_low, level, x_high, level + BUS)
     return row
@@ -364,13 +386,13 @@ def draw_body(drawing, kind, rows, left, right, bottom, top, body="strips"):
     return ((x0 + x1) // 2, y_top)
 
 
-def unit_device(name, kind, width, length, fingers, body="strips"):
+def unit_device(name, kind, width, length, fingers, body="strips", rows=None):
     """A multi-finger device with ports d, g, s and b.
 
     width and length are per finger in um; fingers must be even, because the
     device is drawn as source-drain-source units that share their sources.
     body is "strips" for its own tap strips or "ring" for a guard ring in
-    their place.
+    their place.  A list given as rows receives the drawn row.
     """
     check_kind(kind)
     check_body(body)
@@ -380,6 +402,8 @@ def unit_device(name, kind, width, length, fingers, body="strips"):
         raise ValueError(f"fingers = {fingers!r} must be an even whole number of 2 or more")
     drawing = Drawing(name)
     row = draw_row(drawing, kind, width, length, "A" * (fingers // 2), False, 0)
+    if rows is not None:
+        rows.append(row)
     left, right = row.links
     label = draw_body(drawing, kind, [row], left, right, row.bottom["source"] - BUS,
                       row.top["source"] + BUS, body)

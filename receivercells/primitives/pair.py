@@ -23,13 +23,14 @@ def check_units(units, style):
         raise ValueError(f"units = {units!r} must be a whole multiple of {step} for a {style} pair")
 
 
-def pair(name, kind, width, length, units, style, body="strips"):
+def pair(name, kind, width, length, units, style, body="strips", rows=None):
     """A pair with ports da, db, ga, gb, s and b.
 
     Each device has units source-drain-source units of two fingers, each
     finger width by length um.  The rows carry a dummy gate at both ends,
     tied to the source.  body is "strips" for the cell's own tap strips or
-    "ring" for a guard ring in their place.
+    "ring" for a guard ring in their place.  A list given as rows receives the
+    drawn rows, top first, for a cell that routes to them.
     """
     check_kind(kind)
     check_body(body)
@@ -40,7 +41,7 @@ def pair(name, kind, width, length, units, style, body="strips"):
     check_units(units, style)
 
     drawing = Drawing(name)
-    rows = []
+    rows = [] if rows is None else rows
     y = 0
     for letters in row_letters(units, style):
         row = draw_row(drawing, kind, width, length, letters, True, y)
