@@ -9,8 +9,9 @@ carrier is present the comparator output pulses low near each carrier peak,
 and the PMOS switch M adds a charge step to the hold capacitor C on every
 pulse. The discharge current I1 removes charge from C at all times. The hold
 node drives inverter A, a current-starved Schmitt inverter, and inverter B
-drives the pin with its 50 pF load. The block exists as a schematic; its
-layout is not drawn yet.
+drives the pin with its 50 pF load. The block exists as a schematic. Its
+comparator is laid out and signed off as a cell of its own, and the rest of
+the layout is not drawn yet.
 
 Ports
 -----
@@ -178,13 +179,293 @@ area of the device. receivercells/checks/sizes.py holds the netlist to the
 sizes file and refuses an ideal element, an m= on the comparator instance and
 a model that is not a kit device.
 
+Comparator layout
+-----------------
+
+.. image:: pictures/comparator.png
+   :alt: layout of the comparator
+
+receivercells/cells/comparator.py draws the comparator from the library's
+generators with the sizes of design/ask_demodulator_sizes.toml, and ``make``
+writes it to build/gds/comparator.gds. The cell is flat. Each block is drawn
+by its generator and copied in, turned where its ports must face another
+block, without its labels. The blocks are joined by wires of met2 along x and
+met1 along y, with a via at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 40 24
+
+   * - Devices
+     - Generator
+     - Drawn as
+     - Placed
+   * - m1, m2
+     - pair, common centroid
+     - 12 units of two 10 um by 4 um fingers a side, ABBA over BAAB, with a
+       dummy gate at each row end
+     - at the top, in the middle of the ring
+   * - m3, m4
+     - mirror of ratio 1
+     - four rows of one unit of two 2.375 um by 8 um fingers, the diode m3
+       in the middle two rows
+     - left of the pair, mirrored, so that its reference drains face the
+       pair's a drains
+   * - m5
+     - unit device
+     - two 4.05 um by 2 um fingers
+     - at the bottom left, turned by half a turn, so that its gate and drain
+       face the bias mirror
+   * - m6, m7, m8
+     - bias mirror with the outputs tail (10 units) and sink (20 units)
+     - 31 units of two 5.05 um by 8 um fingers in rows of 10, 11 and 10, m6
+       in the middle of the middle row and each output spread over both
+       halves
+     - at the bottom right, mirrored, so that its outputs face m5
+
+The mirror generator centres the reference of a 1:1 mirror between two halves
+of the output, so m3 and m4 are drawn with fingers of half the sized width.
+LVS merges the parallel fingers and compares the total width of 9.5 um a
+device. Every block keeps its own body strips, and the PMOS blocks sit in
+n-wells of their own. A closed p-tap guard ring around the whole cell is tied
+to vss. The pair's upper strip and the bias mirror's lower strip are strapped
+to the ring on met1, and the bias mirror's sources are tied to its body at its
+outer link.
+
+inp leaves the pair's upper gate pad of m1 to the left and inn the lower gate
+pad of m2 to the right, each as one straight met2 wire of 54.685 um that ends
+on the ring's outer edge. The pair sits in the middle of the ring, so the two
+wires are images of each other through the pair's centre. Each has one via at
+its pad and crosses its own drain link, the pair's body link and the ring,
+and nothing else. tests/test_comparator.py holds the two wires to the same
+layers, length and crossings, and shows that the check sees one input 1 um
+longer or one extra crossing. Every other net leaves the pair to the left or
+below, which is why the space right of the pair is empty. In the extracted
+netlist inp carries 94.35 fF of wiring capacitance and inn 93.84 fF. Each
+input has 25.9 fF to its own drain, 3.08 fF to the other drain and 23.36 fF to
+the tail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Net
+     - Route
+   * - d1
+     - from the pair's a-drain link straight left on met2 into the load's
+       reference drain bus
+   * - x
+     - from the pair's lower b-drain bus left past the pair, down to a track
+       below the pair, then up the far side of the load into its output bus
+       and down to the gate of m5
+   * - tail
+     - from the pair's lower source bus down on met2 past its taps to a
+       second track, then down beside the bias mirror into its tail bus
+   * - out
+     - from the drain of m5 into the bias mirror's sink bus, and down on met2
+       over the ring, where it is labelled
+   * - ibias
+     - from the bias mirror's reference drain right on met2 over the ring
+   * - vdd
+     - the sources of the load and of m5 tied to their bodies, the two bodies
+       joined on met1, and out left on met2 over the ring
+   * - vss
+     - the ring, labelled on its upper side
+
+Every port but vss is labelled at the end of its wire on the ring's outer
+edge, so the demodulator can reach each one from outside the ring. The cell is
+222.25 um by 61.10 um, 13579 um2 (figure comparator.area_um2 of run "signoff
+run signoff/ask_demodulator.toml, 2026-12-23").
+
+Sign-off of the comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/ask_demodulator.toml lists the comparator as a cell of its own, with
+its layout, the netlist build/netlist/comparator.spice that ``make netlist``
+writes from schematic/comparator.sch, and parasitics "rc". tests/test_comparator.py
+holds that netlist to the comparator subcircuit of the demodulator's netlist,
+which the netlist check holds to the sizes file. In run "signoff run
+signoff/ask_demodulator.toml, 2026-12-23" the comparator passed drc (the
+kit's KLayout deck and Magic's full rules), lvs (8 devices and 6 ports match)
+and pex (806.2 fF and 27248 resistors of wiring, 25832 of the resistors on
+vss). ``make ring-check`` proves its ring closed, contacted and tied to vss
+alone.
+
+Two decks take the comparator alone as their device, so that signoff runs
+them on its extracted netlist. Both find the trip point with one operating
+point. The servo of the psrr bench (see Supply rejection) drives inp from out
+through a filter of 1e9 s, and inp settles where out sits at vdd/2. On the
+extracted netlist a DC sweep of 401 points took over a minute with Sparse 1.3,
+the solver that ngspice takes here unless told otherwise, and about 7 s with
+KLU, against about 4 s for the operating point, which also needs no
+interpolation between steps. benches/comparator_offset.sp
+prints offset_mv as v(inp) - v(ref) at that point. benches/comparator_psrr.sp
+loads out with switch M (its drain held at vdd/2 in place of the hold node)
+and prints the differential and supply gains at 27 kHz and 1 MHz and their
+differences, psrr_27k_db and psrr_1meg_db. Both decks select ngspice's KLU
+solver, because Sparse 1.3, which ngspice otherwise takes here, is several
+times slower on the extracted netlist. One run took about 4.3 s (offset) and
+8.9 s (psrr) of ngspice time at tt_0C_2v0 on one thread.
+tests/test_comparator_benches.py holds the servo offset to a DC sweep
+(−2.66294 mV against −2.66287 mV on sample 2 at tt_0C_2v0), the psrr figures
+to a transient run of the same servo (83.017 dB against 83.013 dB), and the
+load to entry ms of the sizes file.
+
+The configuration holds the comparator to rows of its own with the
+specification's limits: comparator_offset_sigma (at most 4 mV over 40 samples
+at tt_0C_2v0 and tt_85C_2v8), comparator_psrr_27k (at least 40 dB) and the
+stretch row comparator_psrr_1meg (at least 40 dB). The demodulator's rows
+offset_sigma and psrr_27k stay on the demodulator's schematic until its layout
+carries them. The extracted figures below are from run "signoff run
+signoff/ask_demodulator.toml, 2026-12-23", and the schematic figures from the
+same decks on the comparator's schematic (``signoff sim
+signoff/ask_demodulator.toml BENCH --schematic``, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Row
+     - Corner and samples
+     - Schematic
+     - Extracted
+   * - offset sigma
+     - tt_0C_2v0, 40 samples
+     - 1.405 mV
+     - 1.163 mV
+   * - offset sigma
+     - tt_85C_2v8, 40 samples
+     - 1.850 mV
+     - 1.240 mV
+   * - offset sigma
+     - tt_0C_2v0, 300 samples
+     - 1.311 mV
+     - 1.257 mV
+   * - offset sigma
+     - tt_85C_2v8, 300 samples
+     - 1.460 mV
+     - not run
+
+The extracted netlist draws the mismatch of each of its 138 fingers on its
+own, where the schematic draws one for each of its eight devices, so the same
+seed gives other parts on the two netlists. The 40-sample figures therefore
+differ by more than the 300-sample figures, which agree within 4 percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner
+     - psrr_27k schematic (dB)
+     - psrr_27k extracted (dB)
+     - psrr_1meg schematic (dB)
+     - psrr_1meg extracted (dB)
+   * - tt_0C_2v0
+     - 83.0
+     - 74.9
+     - 27.9
+     - 26.0
+   * - tt_0C_2v8
+     - 85.2
+     - 75.9
+     - 29.4
+     - 27.2
+   * - tt_85C_2v0
+     - 78.4
+     - 73.0
+     - 24.9
+     - 22.9
+   * - tt_85C_2v8
+     - 82.5
+     - 73.7
+     - 26.2
+     - 23.9
+   * - ss_0C_2v0
+     - 80.5
+     - 72.7
+     - 24.5
+     - 22.8
+   * - ss_0C_2v8
+     - 82.0
+     - 73.4
+     - 25.9
+     - 24.0
+   * - ss_85C_2v0
+     - 76.3
+     - 70.8
+     - 21.5
+     - 19.8
+   * - ss_85C_2v8
+     - 79.4
+     - 71.2
+     - 22.8
+     - 20.8
+   * - ff_0C_2v0
+     - 84.8
+     - 76.5
+     - 31.0
+     - 28.7
+   * - ff_0C_2v8
+     - 87.0
+     - 77.5
+     - 32.4
+     - 29.8
+   * - ff_85C_2v0
+     - 79.9
+     - 74.6
+     - 28.0
+     - 25.5
+   * - ff_85C_2v8
+     - 84.4
+     - 75.3
+     - 29.2
+     - 26.5
+
+The layout costs 5.3 dB to 9.5 dB of PSRR at 27 kHz, and the worst figure,
+70.8 dB at ss_85C_2v0, is 30.8 dB above the limit. The loss is in the wiring.
+With every wiring capacitor taken out of the extracted netlist of
+tt_0C_2v0, the figure is 83.05 dB, that of the schematic. Taking out the
+capacitors between one pair of nets at a time, for nine of the largest
+couplings, moved it by no more than 5.3 dB (tail to x, which made it worse),
+so the loss comes from the balance of the wiring at the two drains d1 and x
+rather than from one coupling (d1 has
+28.0 fF to vdd and 26.2 fF to the tail, x has 15.0 fF and 29.4 fF). The
+stretch row comparator_psrr_1meg is missed at every corner, as on the
+schematic.
+
+Planted faults of the comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - open_tail_source
+     - tests/faults/open_tail_source.patch leaves out the met2 drop from the
+       pair's lower source bus, so the pair's sources are open from the tail
+       m7 in the layout alone
+     - lvs:comparator (the schematic's net tail has no match)
+   * - cut_comparator_ring
+     - tests/faults/cut_comparator_ring.patch deletes the left side of the
+       comparator's ring (tap, licon, li1, mcon and met1) after it is drawn
+     - ``make ring-check-built``, which prints "no closed tap loop encloses"
+       and exits with 2
+
+Both were caught in run "signoff run signoff/ask_demodulator.toml,
+2026-12-23". tests/test_comparator.py also builds both faulted copies and
+holds the ring check's failure and the one missing wire.
+
 Testbenches
 -----------
 
 Every testbench is an ngspice deck in benches/ that takes the supply from the
 corner's vdd and the reference current from its ibias, fed from the vdd
 source, so the supply current includes it. The decks instantiate
-ask_demodulator and probe the comparator output as v(xdut.cmp).
+ask_demodulator and probe the comparator output as v(xdut.cmp), except the
+two decks of the comparator alone, which are described with its layout.
 
 Transient
 ~~~~~~~~~

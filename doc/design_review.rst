@@ -280,7 +280,7 @@ Faults
        place, and every diffusion stays within the latch-up distance of a
        contacted tap of its own well. Wide or stacked rows keep their own
        strips.
-     - Covered for the primitives. With ``body="ring"`` the ring of a unit
+     - Covered for the primitives and the comparator. With ``body="ring"`` the ring of a unit
        device, pair or mirror sits where its strips were, and ``guarded``
        keeps the strips of a cell built of several primitives.
        ``draw_body`` in receivercells/primitives/device.py refuses a finger
@@ -294,8 +294,11 @@ Faults
        middle, and passed Magic's full rules in run "signoff run
        signoff/primitives.toml, 2026-12-23". A probe of the same pair with
        the check switched off failed LU.2 and LU.3 at 25.7 um (see the
-       primitives reference, Body). The comparator's ring waits for its
-       layout (pending row ``receivercells:fault:cut_comparator_ring``).
+       primitives reference, Body). The comparator keeps the body strips of
+       each of its blocks inside its p-tap ring and passed Magic's full rules
+       in run "signoff run signoff/ask_demodulator.toml, 2026-12-23". In the
+       same run its planted fault cut_comparator_ring, which deletes the left
+       side of its ring, was caught by the ring check.
    * - 13
      - The weak-mirror fault can fail to build. I1 as two fingers of 2.1 um
        divided by ten gives fingers of 0.21 um, under the kit's 0.42 um, so

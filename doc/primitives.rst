@@ -120,7 +120,8 @@ each error names the parameter and its value (for example
      - a whole number of 1 or more (mirror, and each output of a bias mirror)
    * - outputs
      - one to six outputs, each named by a Python identifier other than
-       ``in``, ``s`` and ``b`` (bias mirror)
+       ``in``, ``s`` and ``b`` and no two the same but for case, because SPICE
+       reads names without regard to case (bias mirror)
    * - ring kind
      - ``ptap`` or ``nwell``
    * - body
