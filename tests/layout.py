@@ -2,6 +2,7 @@
 
 import inspect
 from dataclasses import dataclass
+from pathlib import Path
 
 import gdstk
 
@@ -140,6 +141,15 @@ class Nets:
             result.setdefault(region.row, []).append(region)
         return {row: sorted(items, key=lambda region: region.box[0][0])
                 for row, items in result.items()}
+
+
+def write_gds(cell, folder):
+    """The cell alone in a GDS file named after it in folder."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path = Path(folder) / f"{cell.name}.gds"
+    library.write_gds(path)
+    return path
 
 
 def sizes(entry):

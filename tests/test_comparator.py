@@ -12,6 +12,7 @@ from receivercells.cells.comparator import PORTS, comparator
 from receivercells.checks import guard_ring
 from receivercells.gmid.sizing import SIZES, SizingError
 from faulted import patched_copy
+from layout import write_gds as write
 from tests.benches import build_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,14 +22,6 @@ CROSSED = {"poly": layers.POLY, "diff": layers.DIFF, "tap": layers.TAP, "li1": l
            "met1": layers.MET1}
 ROUTE = {"met2": layers.MET2, "via": layers.VIA}
 LABEL_LAYERS = {value: key for key, value in layers.LABEL_OF.items()}
-
-
-def write(cell, folder):
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    path = Path(folder) / f"{cell.name}.gds"
-    library.write_gds(path)
-    return path
 
 
 @pytest.fixture(scope="module")

@@ -14,20 +14,12 @@ from receivercells.primitives.drawing import Drawing, nm
 from receivercells.primitives.guard_ring import RING, RING_GAP, STRIP, draw_ring
 from receivercells.primitives.pair import pair
 from faulted import patched_copy
-from layout import Nets
+from layout import Nets, write_gds as write
 
 ROOT = Path(__file__).resolve().parents[1]
 RING_CELLS = sorted(name for name in CELLS if name.startswith("ring_"))
 WIDTH = RING / 1000
 EPSILON = 1e-6
-
-
-def write(cell, folder):
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    path = Path(folder) / f"{cell.name}.gds"
-    library.write_gds(path)
-    return path
 
 
 def run(*arguments, capsys):

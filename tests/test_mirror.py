@@ -27,14 +27,17 @@ def test_units_and_diode(drawn):
     assert sum(gate.net == "in" for gate in nets.gates) == 2 * (reference + outputs)
 
 
-def test_dummies_at_both_ends_of_every_row(drawn):
-    _, _, nets = drawn
+def assert_dummies_at_both_row_ends(nets):
     for regions in nets.rows().values():
         gates = [region for region in regions if region in nets.gates]
         strips = [region for region in regions if region in nets.strips]
         assert [gates[0].net, gates[-1].net] == ["s", "s"]
         assert [strip.net for strip in strips[:2] + strips[-2:]] == ["s"] * 4
         assert all(gate.net == "in" for gate in gates[1:-1])
+
+
+def test_dummies_at_both_ends_of_every_row(drawn):
+    assert_dummies_at_both_row_ends(drawn[2])
 
 
 def test_library_mirror_is_folded(drawn):
@@ -176,13 +179,7 @@ def test_every_output_on_both_sides_of_the_reference(biased):
 
 
 def test_bias_dummies_at_both_ends_of_every_row(biased):
-    _, _, _, nets = biased
-    for regions in nets.rows().values():
-        gates = [region for region in regions if region in nets.gates]
-        strips = [region for region in regions if region in nets.strips]
-        assert [gates[0].net, gates[-1].net] == ["s", "s"]
-        assert [strip.net for strip in strips[:2] + strips[-2:]] == ["s"] * 4
-        assert all(gate.net == "in" for gate in gates[1:-1])
+    assert_dummies_at_both_row_ends(biased[3])
 
 
 def test_each_output_joins_at_its_own_link(biased):
