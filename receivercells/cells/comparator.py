@@ -8,9 +8,9 @@ import gdstk
 
 from .. import layers
 from ..gmid.sizing import SIZES, read_sizes
-from ..primitives.device import (BODY_LINK, BODY_LINK_X, BUS, STRAP, TAP, TAP_GAP, VIA,
-                                 unit_device)
-from ..primitives.drawing import Drawing
+from ..primitives.device import (BODY_LINK, BODY_LINK_X, BUS, LINK_PITCH, STRAP, TAP, TAP_GAP,
+                                 VIA, unit_device)
+from ..primitives.drawing import Drawing, floor_grid
 from ..primitives.guard_ring import RING, RING_GAP, draw_ring
 from ..primitives.mirror import bias_mirror, mirror
 from ..primitives.pair import pair
@@ -52,7 +52,7 @@ class Placed:
     def links(self, outputs=1):
         """x of the body links, left and right as drawn, before the turn."""
         left, right = self.rows[0].links
-        right += (outputs - 1) * 700
+        right += (outputs - 1) * LINK_PITCH
         return left - BODY_LINK_X - BODY_LINK // 2, right + BODY_LINK_X + BODY_LINK // 2
 
     def strips(self):
@@ -97,10 +97,10 @@ def met2_along_y(drawing, x, y0, y1):
     drawing.rect(layers.MET2, x - BUS // 2, low - VIA_END, x + BUS // 2, high + VIA_END)
 
 
-def tie(drawing, x0, x1, y, link):
+def tie(drawing, x0, x1, y):
     """A source bus at y carried from x0 out to the body link at x1, and a via onto the link."""
     along_x(drawing, x0, x1, y)
-    via(drawing, link, y)
+    via(drawing, x1, y)
 
 
 def units(device):
@@ -116,8 +116,14 @@ def comparator(name="comparator", sizes=ROOT / SIZES):
     m1, m2, m3, m4, m5, m6 = (devices[key] for key in ("m1", "m2", "m3", "m4", "m5", "m6"))
     if (m1.finger_width, m1.length, m1.fingers) != (m2.finger_width, m2.length, m2.fingers):
         raise ValueError("m1 and m2 differ, so they cannot be drawn as one pair")
+    # the reference of a drawn mirror is one unit of two fingers
+    for key, device in (("m3", m3), ("m6", m6)):
+        if device.fingers != 2:
+            raise ValueError(f"{key} has {device.fingers} fingers, not the one two-finger unit that "
+                             f"a mirror's reference is drawn as")
     if (m3.finger_width, m3.length) != (m4.finger_width, m4.length) or m4.fingers % m3.fingers:
-        raise ValueError("m4 is no whole multiple of m3, so the load cannot be drawn as a mirror")
+        raise ValueError("m4 is no whole multiple of m3's unit, so the load cannot be drawn as a "
+                         "mirror")
     copies = {key: device for key, device in devices.items()
               if device.part == "comparator" and device.unit == "m6"}
     if sorted(copies) != ["m7", "m8"]:
@@ -138,7 +144,7 @@ def comparator(name="comparator", sizes=ROOT / SIZES):
     inp_y = top_row.top["pad"][1]
     load_top = local_box(load_cell)[3]
     load = Placed(load_cell, rows, 0, inp_y - BUS // 2 - CLEAR - load_top, "mirror")
-    load.dx = input_pair.box()[0] - WELL_GAP - load_box_right(load)
+    load.dx = input_pair.box()[0] - WELL_GAP + local_box(load_cell)[0]
     place(drawing, load)
 
     channel_top = min(input_pair.box()[1], load.box()[1]) - MARGIN
@@ -156,7 +162,7 @@ def comparator(name="comparator", sizes=ROOT / SIZES):
     second_cell = unit_device(f"{name}_second", m5.kind, m5.finger_width, m5.length, m5.fingers,
                               rows=rows)
     second = Placed(second_cell, rows, 0, 0, "half")
-    second.dy = bias_top - (-local_box(second_cell)[1])
+    second.dy = bias_top + local_box(second_cell)[1]
 
     # widths: the pair sits in the middle of the ring so that both inputs are as long, and the
     # bias tier (second stage, three routes, bias mirror) sets the width
@@ -234,7 +240,7 @@ def comparator(name="comparator", sizes=ROOT / SIZES):
 
     # out: the second stage's drain to the bias mirror's sink, and down over the ring
     drain = second.point(second.rows[0].links[0], second.rows[0].top["drain"] + BUS // 2)
-    sink = bias.point(bias.rows[0].links[1] + 700, bias.rows[0].drains["C"])
+    sink = bias.point(bias.rows[0].links[1] + LINK_PITCH, bias.rows[0].drains["C"])
     along_x(drawing, drain[0], out_down, drain[1])
     via(drawing, out_down, drain[1])
     out_end = ring_bottom + RING_GAP // 2
@@ -252,17 +258,14 @@ def comparator(name="comparator", sizes=ROOT / SIZES):
     drawing.label(layers.MET2, "ibias", outer_right, ibias[1])
 
     # vdd: each PMOS block's sources onto its body, the two bodies joined, and out left
-    for block, outputs in ((load, 1), (second, 1)):
-        outer_link = block.links(outputs)[1]
+    for block in (load, second):
         source = block.rows[0].top["source"] + BUS // 2
-        end = block.rows[0].links[1] + 160
-        x0, y = block.point(end, source)
-        x1, _ = block.point(outer_link, source)
-        tie(drawing, x0, x1, y, x1)
+        x0, y = block.point(block.rows[0].links[1] + VIA_END, source)
+        x1, _ = block.point(block.links()[1], source)
+        tie(drawing, x0, x1, y)
     load_strip = load.point(0, load.strips()[1])[1]
     second_strip = second.point(0, second.strips()[1])[1]
-    join = (max(load.point(load.links()[1], 0)[0], second.point(second.links()[0], 0)[0])
-            + min(load.point(load.links()[1], 0)[0], second.point(second.links()[0], 0)[0])) // 2
+    join = floor_grid((load.point(load.links()[1], 0)[0] + second.point(second.links()[0], 0)[0]) // 2)
     along_y(drawing, join, load_strip, second_strip)
     vdd_link = second.point(second.links()[1], 0)[0]
     vdd_y = second.point(0, second.rows[0].y + second.rows[0].width // 2)[1]
@@ -271,11 +274,10 @@ def comparator(name="comparator", sizes=ROOT / SIZES):
     drawing.label(layers.MET2, "vdd", outer_left, vdd_y)
 
     # vss: the bias mirror's sources onto its body, the pair's and the mirror's bodies to the ring
-    bias_link = bias.links(2)[0]
     source = bias.rows[0].top["source"] + BUS // 2
-    x0, y = bias.point(bias.rows[0].links[0] - 160, source)
-    x1, _ = bias.point(bias_link, source)
-    tie(drawing, x0, x1, y, x1)
+    x0, y = bias.point(bias.rows[0].links[0] - VIA_END, source)
+    x1, _ = bias.point(bias.links()[0], source)
+    tie(drawing, x0, x1, y)
     pair_strip = input_pair.point(0, input_pair.strips()[0])[1]
     along_y(drawing, centre, pair_strip, ring_top + RING // 2)
     bias_centre, bias_strip = bias.point((bias.rows[0].links[0] + bias.rows[0].links[1]) // 2,
@@ -285,9 +287,3 @@ def comparator(name="comparator", sizes=ROOT / SIZES):
     draw_ring(drawing, "ptap", ring_left, ring_bottom, ring_right, ring_top)
     drawing.label(layers.MET1, "vss", centre, ring_top + RING // 2)
     return drawing.cell
-
-
-def load_box_right(load):
-    """The load's right edge before it is moved, as turned."""
-    x0, _, _, _ = local_box(load.cell)
-    return -x0
