@@ -8,8 +8,7 @@ import gdstk
 
 from .. import layers
 from ..gmid.sizing import SIZES, read_sizes
-from ..primitives.device import (BODY_LINK, BODY_LINK_X, BUS, LINK_PITCH, STRAP, TAP, TAP_GAP,
-                                 VIA, unit_device)
+from ..primitives.device import BUS, LINK_PITCH, STRAP, VIA, body_lines, unit_device
 from ..primitives.drawing import Drawing, floor_grid
 from ..primitives.guard_ring import RING, RING_GAP, draw_ring
 from ..primitives.mirror import bias_mirror, mirror
@@ -49,16 +48,21 @@ class Placed:
         xs, ys = zip(self.point(x0, y0), self.point(x1, y1))
         return min(xs), min(ys), max(xs), max(ys)
 
-    def links(self, outputs=1):
-        """x of the body links, left and right as drawn, before the turn."""
+    def body(self):
+        """Centres of the body links (x) and tap strips (y) as drawn, before the turn.
+
+        The right link is that of a block with one drain bus below its rows; a bias mirror's
+        lies further out by its further output links, and only its left one is read here.
+        """
         left, right = self.rows[0].links
-        right += (outputs - 1) * LINK_PITCH
-        return left - BODY_LINK_X - BODY_LINK // 2, right + BODY_LINK_X + BODY_LINK // 2
+        return body_lines(left, right, self.rows[-1].bottom["source"] - BUS,
+                          self.rows[0].top["source"] + BUS)
+
+    def links(self):
+        return self.body()[:2]
 
     def strips(self):
-        """y of the centre lines of the tap strips, top and bottom as drawn, before the turn."""
-        top = self.rows[0].top["source"] + BUS + TAP_GAP + TAP // 2
-        bottom = self.rows[-1].bottom["source"] - BUS - TAP_GAP - TAP // 2
+        _, _, bottom, top = self.body()
         return top, bottom
 
 

@@ -342,6 +342,13 @@ def widest_finger(rows=1, body="strips"):
     return floor_grid((2 * LATCH_UP - 2 * reach - shared * gap) // rows) / 1000
 
 
+def body_lines(left, right, bottom, top):
+    """Centres of the body links (x, left and right) and of the tap strips (y, lower and upper)
+    that draw_body puts around rows bounded by left, right, bottom and top."""
+    return (left - BODY_LINK_X - BODY_LINK // 2, right + BODY_LINK_X + BODY_LINK // 2,
+            bottom - TAP_GAP - TAP // 2, top + TAP_GAP + TAP // 2)
+
+
 def draw_body(drawing, kind, rows, left, right, bottom, top, body="strips"):
     """Body taps above and below the rows, closed at both ends, with wells and markers.
 
@@ -369,8 +376,8 @@ def draw_body(drawing, kind, rows, left, right, bottom, top, body="strips"):
         draw_ring(drawing, RING_KIND[kind], *inner)
         return ((inner[0] + inner[2]) // 2, upper_tap + RING // 2)
 
-    x0 = left - BODY_LINK_X - BODY_LINK
-    x1 = right + BODY_LINK_X + BODY_LINK
+    left_line, right_line, _, _ = body_lines(left, right, bottom, top)
+    x0, x1 = left_line - BODY_LINK // 2, right_line + BODY_LINK // 2
     y_top = draw_tap_strip(drawing, kind, x0, x1, upper_tap)
     y_bottom = draw_tap_strip(drawing, kind, x0, x1, lower_tap - TAP)
     for x in (x0, x1 - BODY_LINK):
