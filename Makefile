@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CONFIGS := $(filter signoff/primitives.toml,$(CONFIGS)) $(filter-out signoff/primitives.toml,$(CONFIGS))
 
-.PHONY: all venv build netlist pictures gmid sizes crossings mc offset-margin i1-mismatch prbs figures pytest ring-check ring-check-built signoff signoff-configs test pending clean
+.PHONY: all venv build netlist pictures gmid sizes crossings mc offset-margin i1-mismatch prbs weak-mirror figures pytest ring-check ring-check-built signoff signoff-configs test pending clean
 
 all: build
 
@@ -97,6 +97,10 @@ i1-mismatch: venv netlist
 # a 32-bit pseudo-random pattern
 prbs: venv netlist
 	$(PYTHON) -m receivercells.studies.prbs $(STUDY_CORES)
+
+# I1 at the finger width of the weak_discharge_mirror fault, over its own, at the locked corners
+weak-mirror: venv netlist
+	$(PYTHON) -m receivercells.studies.weak_mirror $(STUDY_CORES)
 
 # tables of every row at every corner from the last signoff run of the demodulator
 figures: venv

@@ -1,13 +1,16 @@
 ask demodulator transient testbench, bits 1 0 1
 
 * the carrier is gated by a ramp of 1 us at each bit edge, which also gives the solver its
-* breakpoints; the gate is shut at t = 0, so the operating point is that of a 0 at any phase;
-* the stop time in the control block is three bits, because control lines take no parameters
+* breakpoints; the gate is shut at t = 0, so the operating point is that of a 0 at any phase
+* the post script reads the bit time and count from bits.txt and the pattern from v(gate)
 .param vthr=0.015
 .param bit=1464u
+.param bits=3
 .param carrier=27k
 .param amplitude=0.03
 .param phase=0
+.csparam bit=bit
+.csparam bits=bits
 
 vsupply vdd 0 {vdd}
 iref vdd ibias {ibias}
@@ -20,8 +23,11 @@ cload out 0 50p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5u 4392u 0 0.5u
-wrdata tran.txt v(out) v(vdd) i(vsupply) v(xdut.hold) v(xdut.cmp)
+let stop = bits*bit
+tran 0.5u $&stop 0 0.5u
+wrdata tran.txt v(out) v(vdd) i(vsupply) v(gate) v(xdut.hold) v(xdut.cmp)
+set numdgt=12
+print bit bits > bits.txt
 .endc
 
 .end

@@ -474,8 +474,19 @@ benches/tran.sp drives 1, 0, 1 at 1464 us a bit from the DC operating point
 with the carrier off: 27 kHz at 30 mVp around vdd/2 (gated by a ramp of 1 us
 at each bit edge, starting at the parameter phase), ref at vdd/2 plus the
 parameter vthr (15 mV), ibias from the corner's ibias fed from vdd, and 50 pF
-on out. It writes out, vdd, the supply current, hold and cmp with wrdata into
-tran.txt, and receivercells/measure/tran.py prints the figures.
+on out. It writes out, vdd, the supply current, the gate, hold and cmp with
+wrdata into tran.txt, and receivercells/measure/tran.py prints the figures.
+
+The bit time (parameter bit) and the number of bits (parameter bits) are set
+in the deck alone. The deck passes both to its control block with
+``.csparam``, stops the run after bits times bit, and prints them into
+bits.txt beside the waveform. The post script reads the bit time and count
+from bits.txt and the pattern from the gate, sampled in the middle of each
+bit. It refuses a run that does not end on the last bit's edge, a gate that
+is neither shut nor open in the middle of a bit, and a gate that changes more
+than 1 percent of a bit away from a bit edge, which is what a gate drawn with
+another bit time gives. A study that runs a pattern of its own passes it with
+``--pattern``, and a run whose gate shows another pattern is refused.
 
 .. list-table::
    :header-rows: 1
@@ -491,15 +502,27 @@ tran.txt, and receivercells/measure/tran.py prints the figures.
      - mean current of the vdd source over each bit window, ibias included;
        the largest over the bits
    * - rise_latency_us, fall_latency_us
-     - time from the start of a 1 (a 0) bit to the first instant past vdd/2;
-       the largest over the bits, and the whole bit for a bit that never gets
-       past vdd/2
+     - for a bit that changes level, the time from its start to the output's
+       crossing of vdd/2 in its own sense inside the bit; for a bit that
+       keeps its level, the time to the first instant past vdd/2. The largest
+       over the 1s (the 0s), and the whole bit for a bit in which that never
+       happens
    * - extra_transitions
-     - crossings of vdd/2 beyond the three of the pattern
+     - crossings of vdd/2 other than the one that each change of the pattern
+       expects inside its own bit
+   * - missing_transitions
+     - changes of the pattern (a 0 before the first bit) with no crossing of
+       vdd/2 in their own sense inside their own bit
 
-The crossings are interpolated between samples. The script refuses a missing,
-empty or garbled waveform, a missing column, time that runs back and a run
-that ends before its last bit (tests/test_measure_tran.py).
+The crossings are interpolated between samples. A change that comes late,
+after the end of its bit, counts as missing in its own bit and as extra in
+the next. An output that never rises on the 1, 0, 1 pattern gives three
+missing transitions and the whole bit as both latencies, so no figure of such
+a run looks perfect. The script refuses a missing, empty or garbled waveform
+or bit file, a missing column, time that runs back and a run that ends before
+or after its last bit (tests/test_measure_tran.py, and two decks run by
+tests/test_tran_bench.py, one of 1000 us bits and one whose gate keeps
+1464 us bits against a bit parameter of 1000 us).
 
 Supply ripple
 ~~~~~~~~~~~~~
@@ -508,9 +531,10 @@ benches/ripple.sp is the transient bench with a square ripple of 50 mVpp at
 1 MHz with 5 ns edges on the vdd source, centred on the corner's vdd, which
 stands in for the neighbouring logic. ask and ref keep sources of their own,
 so the ripple reaches the cell through its supply alone. The deck writes out,
-vdd and hold into ripple.txt, and receivercells/measure/ripple.py prints the
-figures below. The valid levels are taken from the corner's vdd without the
-ripple.
+vdd, the gate and hold into ripple.txt and its bit time and count into
+bits.txt, as the transient bench does, and receivercells/measure/ripple.py
+reads them as the transient script does and prints the figures below. The
+valid levels are taken from the corner's vdd without the ripple.
 
 .. list-table::
    :header-rows: 1
@@ -523,8 +547,8 @@ ripple.
    * - bit_errors
      - bits held for less than the limit of row bit_hold (1000 us), which the
        script reads from the limits file
-   * - extra_transitions
-     - crossings of vdd/2 beyond the three of the pattern
+   * - extra_transitions, missing_transitions
+     - as for the transient bench
    * - ripple_mvpp, ripple_edges
      - peak-to-peak ripple of v(vdd) and its rising crossings of the corner's
        vdd
@@ -579,6 +603,47 @@ and is not a row), and gave no bit error or extra transition at any corner.
 The PSRR at 27 kHz is smallest at ss 85 C 2.0 V, where the differential gain
 at 27 kHz is lowest (81.0 dB) and the supply gain highest (5.1 dB).
 
+The stretch row detect_latency is judged with the carrier starting at phase
+0. The carrier's phase at the first bit edge moves the first comparison
+window by up to a cycle (37.0 us), so ``make crossings`` runs eight phases
+at the slow corners as well. In run "make crossings, 2026-12-23" the worst
+rise latency was 78.43 us at ss_85C_2v0 with the carrier starting at phase
+1.5708 (a quarter cycle), 69.67 us inside the row's 148.1 us, against
+53.50 us there at phase 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Least rise (us)
+     - Greatest rise (us)
+     - At phase
+   * - ss_0C_2v0
+     - 47.39
+     - 73.63
+     - 2.35619
+   * - ss_85C_2v0
+     - 49.23
+     - 78.43
+     - 1.5708
+   * - ss_0C_2v8
+     - 14.65
+     - 44.27
+     - 1.5708
+   * - sf_0C_2v0
+     - 19.80
+     - 69.50
+     - 3.14159
+   * - ff_0C_2v0
+     - 13.38
+     - 41.49
+     - 1.5708
+   * - ff_85C_2v0
+     - 13.89
+     - 42.06
+     - 1.5708
+
 The stretch row psrr_1meg is missed at every corner (21.6 dB to 32.6 dB
 against 40 dB). Above its second pole the comparator's differential gain falls
 by about 30 dB a decade, to 35 dB to 43 dB at 1 MHz, while the gain from vdd
@@ -592,14 +657,20 @@ Planted fault
 
 tests/faults/weak_discharge_mirror.patch leaves a tenth of the width of I1
 (each of its two fingers 0.505 um instead of 5.05 um) in the sizes file and in
-the schematic, and ``make netlist`` rebuilds the netlist of the copy. The
+the schematic, and ``make netlist`` rebuilds the netlist of the copy. With the
+kit's narrow-width terms the cut I1 carries 0.0808 to 0.1295 of the full
+width's current (see Weak discharge mirror under Studies). The
 ``[[fault]]`` weak_discharge_mirror in signoff/ask_demodulator.toml was caught
 by spec:bit_hold in the same run, with the shortest hold under 1000 us at all
 twelve corners (0 us at six of them, 650.6 us at most, at ff_0C_2v0). The fall
 latency rose to between 813 us and the whole bit, and the post script gave a
-0 bit that never reaches its level a hold of 0 instead of voiding the run. The
-rise got slightly faster (for example 50.98 us against 53.50 us at
-ss_85C_2v0), because less charge leaves C in each carrier cycle.
+0 bit that never reaches its level a hold of 0 instead of voiding the run. At
+the six corners where the output never falls below vdd/2, the fall and the
+rise of bit 3 that follows it are both missing (missing_transitions = 2), and
+both latencies read the whole bit. Where the fall does come, the rise got
+slightly faster (16.96 us against 17.44 us at ff_0C_2v0), because less
+charge leaves C in each carrier cycle. These figures are from run "signoff
+run signoff/ask_demodulator.toml, 2026-12-23".
 
 Studies
 -------
@@ -739,13 +810,29 @@ Crossings
 ``make crossings`` runs the tran and ripple benches at the crossings that the
 locked corners leave out: sf and fs at 0 C 2.0 V with 120 nA and high cap, ss
 with low passives and 120 nA, ff with high passives and 80 nA (both at 0 C and
-85 C, 2.0 V and 2.8 V), and ff_0C_2v0 and ff_85C_2v0 with the carrier starting
-at eight phases of one cycle. The figures are read from each run's own folder
-at full precision. In run "make crossings, 2026-12-23" every gating figure
-held at all 26 crossings: the shortest hold was 1149.1 us (ff 0 C 2.8 V with
-high passives and 80 nA, on both benches), the largest supply current
-3.889 uA (ss 85 C 2.8 V with low passives and 120 nA), and no run gave a bit
-error or an extra transition. The shortest hold lies 0.04 percent under the
-bit less the hand fall at its crossing (1149.5 us, band 5 percent), and the
-largest current 4.9 percent under the hand sum of the branches (4.091 uA,
-band 10 percent).
+85 C, 2.0 V and 2.8 V). It also runs ff_0C_2v0, ff_85C_2v0, ss_0C_2v0,
+ss_85C_2v0, ss_0C_2v8 and sf_0C_2v0 with the carrier starting at eight phases
+of one cycle. sf_0C_2v0 is the slow nfet with the passives and the reference
+current of the locked ss corners (high, 80 nA). The figures are read from each
+run's own folder at full precision. In run "make crossings, 2026-12-23" every
+gating figure held at all 58 crossings. The shortest hold was 1146.0 us
+(ss_0C_2v8 at phase 4.71239, 1145.8 us on the ripple bench), the largest
+supply current 3.889 uA (ss 85 C 2.8 V with low passives and 120 nA), and no
+run gave a bit error, an extra transition or a missing one. The shortest hold
+lies 0.57 percent under the bit less the hand fall at its crossing (1152.6 us,
+band 5 percent), and the largest current 4.9 percent under the hand sum of the
+branches (4.091 uA, band 10 percent).
+
+Weak discharge mirror
+~~~~~~~~~~~~~~~~~~~~~
+
+``make weak-mirror`` runs benches/i1_ratio.sp at the twelve locked corners. The
+testbench feeds ibias into the comparator's bias diode m6, whose gate drives I1
+as drawn (two fingers of 5.05 um by 8 um) and a copy at the finger width of
+the planted fault (0.505 um), each drain held at vdd/2, and prints the copy's
+current over I1's. The study holds the testbench's widths to the sizes file
+and to the fault's patch before it runs. In run "make weak-mirror,
+2026-12-23" the ratio was least at ss_0C_2v0 (0.0808) and greatest at
+ff_0C_2v8 (0.1295), and it lay within 0.1002 to 0.1022 at the four tt
+corners. The hand check at tt_0C_2v0 sets the simulated 0.1021 beside the
+ratio of the drawn widths, 0.1, within a band of 10 percent.

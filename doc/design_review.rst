@@ -193,7 +193,7 @@ Faults
        spec:mirror_ratio_error at 9.06 percent (ff_85C_2v8). The planted
        fault tests/faults/short_mim_unit.patch (``[[fault]]`` short_mim_unit,
        every unit 5 percent short in y, with the netlists following) was
-       caught by spec:capacitor_value_error at 4.48 percent. All figures and
+       caught by spec:capacitor_value_error at 4.61 percent (capacitor_huge). All figures and
        catches are from run "signoff run signoff/primitives.toml,
        2026-12-23".
    * - 8
@@ -319,8 +319,9 @@ Faults
        run signoff/ask_demodulator.toml, 2026-12-23", with the fall latency
        at 813 us or more and the rise slightly faster. The post script's
        handling of a bit that never reaches its level is held by
-       tests/test_measure_tran.py::test_weak_discharge. The layout of
-       the fault waits for the layout (pending row
+       tests/test_measure_tran.py::test_weak_discharge. The patch's first
+       lines give the faulted current as measured at every corner (repair D2
+       below). The layout of the fault waits for the layout (pending row
        ``ask_demodulator:spec:bit_hold``).
 
 Hand figures of rows 10 and 11
@@ -435,3 +436,91 @@ mended in the generator or file that caused it, and no limit was changed.
      - No picture of any primitive.
      - ``make pictures`` renders every cell into doc/pictures.
      - tests/test_pictures.py
+
+Repairs of the demodulator's benches
+------------------------------------
+
+The schematic release of the demodulator was tried with new patterns,
+amplitudes, carrier phases and supply ramps, and with mutants of its
+measurement scripts. The circuit held every row. The faults below were in the
+benches, in a planted fault's patch and in one generator. Each was mended
+where it arose, and no limit was changed. The runs named are "signoff run
+signoff/ask_demodulator.toml, 2026-12-23" and "make crossings, 2026-12-23".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 35 32 30
+
+   * - #
+     - Fault
+     - Repair
+     - Covered by
+   * - D1
+     - An output that never reached a 1 gave extra_transitions = 0 and
+       fall_latency_us = 0, because the count of crossings was clipped at
+       zero and a 0 bit that starts low passed at once.
+     - Each change of the pattern expects one crossing in its own sense
+       inside its own bit. Without it the change counts in
+       missing_transitions and its latency reads the whole bit, and every
+       other crossing counts as extra. Both post scripts print both counts,
+       and three project rows (extra_transitions, missing_transitions,
+       ripple_missing_transitions, at most 0) hold them in sign-off.
+     - tests/test_measure_tran.py::test_no_one_at_all, ::test_last_one_never_comes
+       and ::test_late_one, the same three in tests/test_measure_ripple.py,
+       and the three rows, met on the schematic at all twelve corners
+   * - D2
+     - The weak-mirror patch said that C discharges ten times too slowly and
+       that the 0 bit is never held. The cut device carries about 0.08 to
+       0.13 of I1, and the 0 was held for 650.6 us at ff_0C_2v0.
+     - ``make weak-mirror`` measures the ratio at every locked corner, and
+       the patch's first lines give its range (0.0808 at ss_0C_2v0 to
+       0.1295 at ff_0C_2v8), the slower discharge it gives, and the hold
+       left (650.6 us at ff_0C_2v0).
+     - tests/test_weak_mirror.py, which holds the range in the patch to the
+       committed report, and the fault, caught by spec:bit_hold at every
+       corner
+   * - D3
+     - C was netlisted with ``MF=6``, which the kit's cap_mim_m3_1 does not
+       read, so its mismatch term saw one unit.
+     - C is drawn with the symbol schematic/mim_cap.sym, which writes
+       ``mult`` and ``m`` as the MOS symbols do, and the netlist check
+       refuses a device of several units or fingers without ``mult``.
+     - tests/test_schematic.py::test_capacitor_passes_its_units_to_the_mismatch_model
+       and ::test_multiplier_without_mult_fails
+   * - D4
+     - The bit time, the pattern and the stop time were written separately
+       in the decks and in the post scripts.
+     - The decks set the bit time and the number of bits as parameters,
+       stop after both, and print them into bits.txt. The post scripts read
+       them there and the pattern from the gate, and refuse a run whose gate
+       changes away from a bit edge.
+     - tests/test_tran_bench.py::test_deck_of_another_bit_time and
+       ::test_deck_whose_gate_disagrees, and
+       tests/test_measure_tran.py::test_gate_edge_off_a_bit_edge
+   * - D5
+     - The carrier always started at phase 0, and eight phases ran only at
+       the ff 2.0 V corners.
+     - ``make crossings`` also runs eight phases at ss_0C_2v0, ss_85C_2v0,
+       ss_0C_2v8 and sf_0C_2v0.
+     - run "make crossings, 2026-12-23": the worst rise latency was
+       78.43 us at ss_85C_2v0, phase 1.5708, against 148.1 us for
+       detect_latency
+   * - D6
+     - grid_shape stopped at two rows, so 100 pF came out as 2 by 28 units
+       (864 um by 64 um). The error for a value under the smallest unit
+       printed the same number twice ("0.0093 pF is under the smallest unit
+       of 0.0093 pF").
+     - Above eight units an array takes round(sqrt(count)) rows, and each
+       column is strapped in met4 over the units of its half to the bus
+       above or below. The smallest unit is printed with as many digits as
+       it takes to lie above the request.
+     - tests/test_capacitor.py (shapes and strapping of 1 to 120 units) and
+       the cells capacitor_huge (100 pF, 7 by 8, 249.54 um by 218.215 um,
+       aspect 1.14, 0.341 percent extracted) and capacitor_ragged (25 pF,
+       14 units in 4 by 4), clean in DRC and LVS in run "signoff run
+       signoff/primitives.toml, 2026-12-23"
+   * - D7
+     - The review had no section of its own here.
+     - This section.
+     - each row above names its test or run
+

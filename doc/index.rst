@@ -13,3 +13,4 @@ receivercells
    reports/i1_mismatch
    reports/prbs
    reports/crossings
+   reports/weak_mirror

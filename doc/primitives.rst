@@ -621,21 +621,49 @@ The array uses the fewest equal square units that make the value, each from
 2 um to 30 um a side, the range of the kit's device. The side is solved from
 the kit's typical area coefficient (2.0 fF/um2) and perimeter coefficient
 (0.19 fF/um), applied to the side after the model's bias of -0.025 um, and is
-rounded to the 5 nm grid. Up to three units are placed in one row, and more in
-two rows, so every unit has an outer edge. The units are 0.84 um apart.
+rounded to the 5 nm grid. The units are 0.84 um apart and fill the rows from
+the bottom left, so only the top row can be short. The number of rows is set
+by the number of units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Units
+     - Rows
+     - Units a row
+   * - 1 to 3
+     - 1
+     - all
+   * - 4 to 8
+     - 2
+     - half the units, rounded up
+   * - 9 or more
+     - square root of the units, rounded
+     - units over rows, rounded up
+
+Above eight units the whole drawn array, with its buses and the tab of the
+bottom plate, is at most three times as wide as it is high or as high as it is
+wide. tests/test_capacitor.py checks this for every count up to 120 units.
 
 The bottom plates are one met3 sheet that encloses every unit by 0.14 um and
 reaches 2 um further on the left, where bot is labelled. Each top plate has
-one column of via3 on its centre line under a met4 strap 0.6 um wide, which
-leaves the unit over its outer edge and ends on a met4 bus 0.5 um beyond the
-sheet. A two-row array has a bus above and below, joined at the right. The
-straps are kept narrow because extraction counts met4 over the sheet as
-capacitance from top to bottom plate. A met4 sheet over the whole array read
-4.3 percent high.
+one column of via3 on its centre line. The rows are split into a lower half,
+which holds half the rows rounded down, and an upper half. In each column one
+met4 strap 0.6 um wide runs over the via3 of every unit of a half and ends on
+a met4 bus 0.5 um beyond the sheet, below it for the lower half and above it
+for the upper half. A one-row array has only the upper bus, and the two buses
+of a larger array are joined at the right. Where the top row is short, the
+upper strap of a column without a top unit crosses the empty place on its way
+to the bus. The straps are kept narrow because extraction counts met4 over the
+sheet as capacitance from top to bottom plate. A met4 sheet over the whole
+array read 4.3 percent high.
 
 A request that is not a positive number, or that is under the smallest unit
-(9.3 fF), raises an error that names the value (for example
-``capacitance = 0.001 pF is under the smallest unit of 0.0093 pF``).
+(9.3 fF), raises an error that names the value. The smallest unit is printed
+with two significant digits, or with as many more as it takes to print it
+above the request, for example:
+``capacitance = 0.0093 pF is under the smallest unit of 0.009302 pF``.
 
 .. list-table::
    :header-rows: 1
@@ -655,13 +683,52 @@ A request that is not a positive number, or that is under the smallest unit
 
    capacitor_large: six cap_mim_m3_1 units of 28.705 um in two rows of three
 
-On the extracted arrays the worst value error against the request is
-0.612 percent at the tt corners (spec row capacitor_value_error). The spec
-row is judged at tt only, because the kit's MiM corners move the value by 11.5
-percent by design and the hold capacitor budget carries that spread. The
-testbench (benches/capacitor.sp) drives each top plate with a small signal at
-100 kHz, and receivercells/measure/capacitor.py compares the value with the
-one requested in receivercells/library.py. By hand, capacitor_large is
+.. figure:: pictures/capacitor_huge.png
+
+   capacitor_huge: 55 cap_mim_m3_1 units of 29.985 um in seven rows of eight,
+   the top row holding seven
+
+Every extracted array reads above its request, by 0.612 percent at the most
+(spec row capacitor_value_error, limit 2 percent, run "signoff run
+signoff/primitives.toml, 2026-12-23"). Each array reads the same at the four
+tt corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Cell
+     - Requested (pF)
+     - Extracted at tt (pF)
+     - Value error (%)
+   * - capacitor_small
+     - 1
+     - 1.00612
+     - 0.612
+   * - capacitor_medium
+     - 5
+     - 5.02435
+     - 0.487
+   * - capacitor_large
+     - 10
+     - 10.0552
+     - 0.552
+   * - capacitor_huge
+     - 100
+     - 100.341
+     - 0.341
+   * - capacitor_ragged
+     - 25
+     - 25.1187
+     - 0.475
+
+The spec row is judged at tt only, because the kit's MiM corners move the
+value by 11.5 percent by design and the hold capacitor budget carries that
+spread. The testbench (benches/capacitor.sp) drives each top plate with a
+small signal at 100 kHz, and receivercells/measure/capacitor.py compares the
+value with the one requested in receivercells/library.py. The measurement
+takes its list of arrays from the library, and the testbench must place every
+one of them, which tests/test_capacitor.py checks. By hand, capacitor_large is
 10.0013 pF, and its extracted netlist simulates to 10.0552 pF at tt, which is
 0.54 percent higher. tests/test_capacitor.py::test_largest_array_by_hand_against_extraction
 holds the two within 3 percent.
@@ -933,36 +1000,62 @@ mirror_small is the discharge copy I1, mirror_medium the paper's six-unit
 copy, mirror_large the second-stage sink and mirror_load the comparator load
 M3, M4.
 
-capacitor_large is the hold capacitor C.
+capacitor_large is the hold capacitor C. capacitor_huge and capacitor_ragged
+are not used by the demodulator. They are signed off so that DRC, LVS and the
+value row cover the near-square arrays, capacitor_ragged with a short top row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 15 10 15 20 15
+   :widths: 18 11 8 10 21 14 10 8
 
    * - Cell
      - Requested (pF)
      - Units
      - Side (um)
      - Arrangement
+     - Size (um)
      - Area (um2)
+     - Width over height
    * - capacitor_small
      - 1
      - 1
      - 22.195
      - one unit
+     - 25.975 x 23.975
      - 622.75
+     - 1.08
    * - capacitor_medium
      - 5
      - 3
      - 28.705
      - one row of three
+     - 91.575 x 30.485
      - 2791.7
+     - 3.00
    * - capacitor_large
      - 10
      - 6
      - 28.705
      - two rows of three
+     - 91.575 x 61.530
      - 5634.6
+     - 1.49
+   * - capacitor_huge
+     - 100
+     - 55
+     - 29.985
+     - seven rows of eight, the top row holding seven
+     - 249.54 x 218.215
+     - 54453
+     - 1.14
+   * - capacitor_ragged
+     - 25
+     - 14
+     - 29.715
+     - four rows of four, the top row holding two
+     - 125.16 x 124.66
+     - 15602
+     - 1.00
 
 Each of the six ring cells of the pair sizes is an interdigitated pair
 (ABBAABBA, 18 gates with the dummies) of the size in its name, drawn as NMOS in a p-tap ring or as
@@ -1051,7 +1144,7 @@ Five cells are drawn at sizes of an odd number of 5 nm steps, one for each
 generator, so that the kit's KLayout deck judges the rounding of their centred
 shapes on every sign-off. The pair cells are also measured by the pair
 testbench. The capacitor arrays already have sides of an odd number of steps
-(22.195 um and 28.705 um).
+(22.195 um, 28.705 um, 29.715 um and 29.985 um).
 
 .. list-table::
    :header-rows: 1

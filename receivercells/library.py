@@ -33,8 +33,8 @@ for size, values in MIRRORS.items():
     name = f"mirror_{size}"
     CELLS[name] = partial(mirror, name, **values)
 
-# requested values in pF
-CAPACITORS = {"small": 1.0, "medium": 5.0, "large": 10.0}
+# requested values in pF, huge and ragged for the near-square arrays, ragged with a short top row
+CAPACITORS = {"small": 1.0, "medium": 5.0, "large": 10.0, "huge": 100.0, "ragged": 25.0}
 
 for size, value in CAPACITORS.items():
     name = f"capacitor_{size}"

@@ -150,7 +150,7 @@ C {lab_pin.sym} 520 -720 0 1 {name=p17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 -500 0 0 {name=p18 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 500 -450 0 0 {name=p19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -500 0 1 {name=p20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -530 0 0 {name=C model=cap_mim_m3_1 W=28.705 L=28.705 MF=6 spiceprefix=X}
+C {mim_cap.sym} 720 -530 0 0 {name=C model=cap_mim_m3_1 W=28.705 L=28.705 mult=6 spiceprefix=X}
 C {lab_wire.sym} 580 -560 0 0 {name=p21 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 720 -480 0 0 {name=p22 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -940 0 0 {name=MA_SOURCE

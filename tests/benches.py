@@ -109,3 +109,25 @@ def assert_fails(status, out, err, status_expected):
     assert status == status_expected
     assert len(err.strip().splitlines()) == 1, err
     assert out == ""
+
+
+# the carrier's gate and the bit file that the pattern decks write
+
+def gate_corners(pattern, bit_us, ramp_us=1.0):
+    """Corners in us of the gate of a pattern, shut at 0 and ramping at each change of level."""
+    corners = [(0.0, 0.0)]
+    level = 0
+    for index, bit in enumerate(int(bit) for bit in pattern):
+        if bit != level:
+            corners += [(index * bit_us, level), (index * bit_us + ramp_us, bit)]
+            level = bit
+    return corners
+
+
+def write_bits(folder, bit_us, count=3):
+    (folder / "bits.txt").write_text(f"bit = {1e-6 * bit_us:.12e}\nbits = {count:.12e}\n")
+
+
+# the counted figures of the pattern benches, each gated at most 0
+COUNTED = (("tran", "extra_transitions"), ("tran", "missing_transitions"), ("ripple", "bit_errors"),
+           ("ripple", "extra_transitions"), ("ripple", "missing_transitions"))

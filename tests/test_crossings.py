@@ -3,13 +3,14 @@ from pathlib import Path
 import pytest
 
 from receivercells.studies import crossings
+from tests.benches import COUNTED
 
 ROOT = Path(__file__).resolve().parents[1]
 
 FIGURES = dict(hold_us=1300.0, supply_current_ua=3.8, rise_latency_us=20.0, fall_latency_us=120.0,
-               extra_transitions=0.0, hold_us_bit2=1300.0)
+               extra_transitions=0.0, missing_transitions=0.0, hold_us_bit2=1300.0)
 RIPPLE = dict(hold_us_bit1=1400.0, hold_us_bit2=1260.0, hold_us_bit3=1410.0, hold_us=1260.0, bit_errors=0.0,
-              extra_transitions=0.0)
+              extra_transitions=0.0, missing_transitions=0.0)
 DEFAULTS = {"tran": FIGURES, "ripple": RIPPLE}
 
 
@@ -45,10 +46,12 @@ def test_limits_are_the_specification_rows(bounds):
     assert found[("tran", "supply_current_ua")] == ("max", 5, True)
     assert found[("tran", "rise_latency_us")] == ("max", 148.1, False)
     assert found[("tran", "extra_transitions")] == ("max", 0, True)
+    assert found[("tran", "missing_transitions")] == ("max", 0, True)
     assert found[("ripple", "hold_us")] == ("min", 1000, True)
     assert found[("ripple", "bit_errors")] == ("max", 0, True)
     assert found[("ripple", "extra_transitions")] == ("max", 0, True)
-    assert len(bounds) == 7
+    assert found[("ripple", "missing_transitions")] == ("max", 0, True)
+    assert len(bounds) == 9
 
 
 @pytest.mark.parametrize("text", ["", "kind = \"analog\"", "[[spec\n"])
@@ -155,6 +158,12 @@ def test_gather_reads_phases(tmp_path):
     (lambda out: (write_both(out, "a"), write_both(out, "b"), write_both(out, "c")), "no corner"),
     (lambda out: (write_both(out, "a"), write_both(out, "b", extra_transitions=None)),
      "printed no figure: b \\(extra_transitions\\)"),
+    (lambda out: (write_both(out, "a"), write_both(out, "b", missing_transitions=None)),
+     "printed no figure: b \\(missing_transitions\\)"),
+    (lambda out: (write_both(out, "a"), write_run(out, "tran", "b"), write_run(out, "ripple", "b",
+                                                                             missing_transitions=None)),
+     "printed no figure: b \\(missing_transitions\\)"),
+    (lambda out: (write_both(out, "a"), write_both(out, "b", missing_transitions="none")), "printed no figure"),
     (lambda out: (write_both(out, "a"), write_run(out, "tran", "b"), write_run(out, "ripple", "b", bit_errors=None)),
      "printed no figure: b \\(bit_errors\\)"),
     (lambda out: (write_both(out, "a"), write_both(out, "b", hold_us="fast")), "printed no figure"),
@@ -196,10 +205,10 @@ def test_greatest_current_is_picked(bounds, values, corner):
         == corner
 
 
-@pytest.mark.parametrize("figure", ["bit_errors", "extra_transitions"])
+@pytest.mark.parametrize("bench, figure", COUNTED)
 @pytest.mark.parametrize("values, corner", [((2.0, 1.0), "c0"), ((1.0, 2.0), "c1")])
-def test_most_ripple_errors_are_picked(bounds, figure, values, corner):
-    assert crossings.worst(runs(*values, figure=figure, bench="ripple"), bound(bounds, figure, "ripple")).corner \
+def test_most_errors_are_picked(bounds, bench, figure, values, corner):
+    assert crossings.worst(runs(*values, figure=figure, bench=bench), bound(bounds, figure, bench)).corner \
         == corner
 
 
@@ -221,10 +230,12 @@ def test_worst_looks_at_its_own_bench(bounds):
     ("tran", "hold_us", 1000.0, 999.999),
     ("tran", "supply_current_ua", 5.0, 5.001),
     ("tran", "extra_transitions", 0.0, 1.0),
+    ("tran", "missing_transitions", 0.0, 1.0),
     ("tran", "rise_latency_us", 148.1, 148.2),
     ("ripple", "hold_us", 1000.0, 999.999),
     ("ripple", "bit_errors", 0.0, 1.0),
     ("ripple", "extra_transitions", 0.0, 1.0),
+    ("ripple", "missing_transitions", 0.0, 1.0),
 ])
 def test_just_past_each_limit(bounds, bench, figure, inside, past):
     limit = bound(bounds, figure, bench)
@@ -379,11 +390,16 @@ def test_hand_figures_without_tables_fail(tmp_path, devices):
 # the whole study on made-up runs
 
 def fake_simulate(changes=None):
+    # a change keyed by corner goes to both benches, one keyed by (bench, corner) to that bench only
+    changes = changes or {}
+
     def simulate(corners, phases, out, cores=None):
         swept = len(phases) > 1 or phases[0] != 0
         for corner in corners:
             for phase in phases:
-                write_both(out, corner, phase if swept else None, **(changes or {}).get(corner, {}))
+                for bench in crossings.BENCHES:
+                    own = {**changes.get(corner, {}), **changes.get((bench, corner), {})}
+                    write_run(out, bench, corner, phase if swept else None, **own)
         return ""
     return simulate
 
@@ -411,6 +427,20 @@ def test_study_fails_a_hand_check(study):
     status, text = study({"ff_0C_2v8_high80": dict(hold_us=1100.0, hold_us_bit2=1100.0)})
     assert status == 1
     assert "every gating figure holds, and the hand check fails" in text
+
+
+@pytest.mark.parametrize("bench", crossings.BENCHES)
+@pytest.mark.parametrize("missing, status, verdict, at, outside", [
+    (0, 0, "every gating figure holds", "sf_0C_2v0_high120", 0),
+    (1, 1, "a gating figure fails", "ss_85C_2v0_low120", 1),
+])
+def test_study_gates_a_missing_transition(study, bench, missing, status, verdict, at, outside):
+    found, text = study({"ff_0C_2v8_high80": dict(hold_us=1150.0, hold_us_bit2=1150.0),
+                         (bench, "ss_85C_2v0_low120"): dict(missing_transitions=missing)})
+    assert found == status
+    assert f"{verdict}, and the hand check holds" in text
+    assert f"   * - {bench}\n     - missing_transitions\n     - at most 0\n     - {missing}\n     - {-missing}\n" \
+        f"     - {at}\n     - {outside}\n" in text
 
 
 def test_a_stopped_study_overwrites_the_report(tmp_path, monkeypatch):

@@ -48,9 +48,9 @@ def test_library_cell_on_the_grid(name):
     assert off_grid(CELLS[name]()) == []
 
 
-@pytest.mark.parametrize("value", [1.0, 2.5, 5.0, 10.0])
+@pytest.mark.parametrize("value", [1.0, 2.5, 5.0, 10.0, 25.0, 100.0])
 def test_capacitor_sides_are_odd_steps(value):
-    # the signed-off arrays already hold odd sides, 22.195 um and 28.705 um
+    # the signed-off arrays already hold odd sides, 22.195 um, 28.705 um, 29.715 um and 29.985 um
     _, side = plan(value)
     assert round(side * 1000 / GRID_NM) % 2 == 1
 

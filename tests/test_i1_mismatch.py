@@ -7,6 +7,7 @@ import pytest
 from receivercells.gmid import sizing
 from receivercells.studies import i1_mismatch, runs
 from receivercells.studies.runs import Run, StudyError
+from tests.benches import gate_corners
 
 BIT = 1464e-6
 CORNER = """
@@ -28,8 +29,9 @@ def limits_file(tmp_path, *entries, text=None):
     return path
 
 
-def sample(corner="a", seed=None, hold=1150.0, fall=314.0, extra=0.0, folder=Path(".")):
-    figures = dict(hold_us=hold, hold_us_bit2=hold, fall_latency_us=fall, extra_transitions=extra)
+def sample(corner="a", seed=None, hold=1150.0, fall=314.0, extra=0.0, missing=0.0, folder=Path(".")):
+    figures = dict(hold_us=hold, hold_us_bit2=hold, fall_latency_us=fall, extra_transitions=extra,
+                   missing_transitions=missing)
     return Run("tran", corner, (), seed, figures, folder)
 
 
@@ -131,9 +133,11 @@ def test_summary_of_a_voided_sample_fails():
         i1_mismatch.summarize(runs.corners()[5], sample(), [sample(seed=10001), voided])
 
 
-@pytest.mark.parametrize("figure, inside, past", [("hold_us", 1000.0, 999.999), ("extra_transitions", 0.0, 1.0)])
+@pytest.mark.parametrize("figure, inside, past", [("hold_us", 1000.0, 999.999), ("extra_transitions", 0.0, 1.0),
+                                                  ("missing_transitions", 0.0, 1.0)])
 def test_just_past_each_limit(figure, inside, past):
-    limit = runs.limit("bit_hold") if figure == "hold_us" else i1_mismatch.EXTRA
+    limit = {"hold_us": runs.limit("bit_hold"), "extra_transitions": i1_mismatch.EXTRA,
+             "missing_transitions": i1_mismatch.MISSING}[figure]
     good, bad = sample(seed=1), sample(seed=2)
     good.figures[figure], bad.figures[figure] = inside, past
     for order in ((good, bad), (bad, good)):
@@ -191,26 +195,35 @@ def test_threshold_sigma_from_the_kit_coefficients(devices):
 
 # the fall in a waveform
 
-def waveform(path, start=2.75, slope=7000.0, lower=0.5, vdd=2.8, falls=True):
-    """A 1 0 1 run whose hold node falls at the slope from the edge of bit 2 to the lower threshold."""
-    time = np.linspace(0, 3 * BIT, 3001)
-    fall = (start - lower) / slope
-    hold = np.where(time < BIT, start, start - slope * (time - BIT))
-    hold = np.where(time > 2 * BIT, start, np.maximum(hold, 0.0))
-    out = np.where((time > BIT + fall) & (time < 2 * BIT) & falls, 0.0, vdd)
-    columns = [time, out, np.full_like(time, vdd), np.full_like(time, -2e-6), hold, np.zeros_like(time)]
-    lines = ["time v(out) v(vdd) i(vsupply) v(xdut.hold) v(xdut.cmp)"]
-    lines += [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
+def write_bits(path, bit=BIT):
     path.mkdir(parents=True, exist_ok=True)
+    (path / "bits.txt").write_text(f"bit = {bit:.12e}\nbits = 3\n")
+
+
+def waveform(path, start=2.75, slope=7000.0, lower=0.5, vdd=2.8, falls=True, bit=BIT, rise=20e-6):
+    """A 1 0 1 run whose hold node falls at the slope from the edge of bit 2 to the lower threshold."""
+    time = np.linspace(0, 3 * bit, 3001)
+    fall = (start - lower) / slope
+    hold = np.where(time < bit, start, start - slope * (time - bit))
+    hold = np.where(time > 2 * bit, start, np.maximum(hold, 0.0))
+    zero = (time > bit + fall) & (time < 2 * bit + rise) & falls
+    out = np.where((time < rise) | zero, 0.0, vdd)
+    corners = np.array(gate_corners("101", 1e6 * bit)) * [1e-6, 1]
+    gate = np.interp(time, corners[:, 0], corners[:, 1])
+    columns = [time, out, np.full_like(time, vdd), np.full_like(time, -2e-6), gate, hold, np.zeros_like(time)]
+    lines = ["time v(out) v(vdd) i(vsupply) v(gate) v(xdut.hold) v(xdut.cmp)"]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
+    write_bits(path, bit)
     (path / "tran.txt").write_text("\n".join(lines) + "\n")
     return path
 
 
-def test_fall_parts_of_a_known_waveform(tmp_path):
-    parts = i1_mismatch.fall_parts(waveform(tmp_path))
+@pytest.mark.parametrize("bit", [BIT, 1000e-6])
+def test_fall_parts_of_a_known_waveform(tmp_path, bit):
+    parts = i1_mismatch.fall_parts(waveform(tmp_path, bit=bit))
     assert parts.start == pytest.approx(2.75)
     assert parts.slope == pytest.approx(7000.0, rel=1e-6)
-    assert parts.lower == pytest.approx(0.5, abs=7000.0 * BIT / 1000)
+    assert parts.lower == pytest.approx(0.5, abs=7000.0 * bit / 1000)
 
 
 def test_fall_parts_of_a_waveform_that_never_falls(tmp_path):
@@ -221,8 +234,18 @@ def test_fall_parts_of_a_waveform_that_never_falls(tmp_path):
 def test_fall_parts_without_a_waveform(tmp_path):
     with pytest.raises(StudyError, match="cannot read"):
         i1_mismatch.fall_parts(tmp_path)
+    write_bits(tmp_path)
+    with pytest.raises(StudyError, match="cannot read"):
+        i1_mismatch.fall_parts(tmp_path)
     (tmp_path / "tran.txt").write_text("time v(out) v(vdd)\n0 1 2\n")
     with pytest.raises(StudyError, match="no column v\\(xdut.hold\\)"):
+        i1_mismatch.fall_parts(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["bit = fast\nbits = 3\n", "bits = 3\n", "bit = -1.464e-03\nbits = 3\n", ""])
+def test_fall_parts_with_a_garbled_bit_file(tmp_path, text):
+    (waveform(tmp_path) / "bits.txt").write_text(text)
+    with pytest.raises(StudyError, match="bit file"):
         i1_mismatch.fall_parts(tmp_path)
 
 
@@ -245,7 +268,7 @@ def fake_simulate(damage=None):
                 folder = waveform(Path(out) / "spec/tran" / name, slope=slope)
                 fall = 1e6 * 2.25 / slope
                 figures = dict(hold_us=1464 - fall, hold_us_bit2=1464 - fall, fall_latency_us=fall,
-                               extra_transitions=0)
+                               extra_transitions=0, missing_transitions=0)
                 lines = [f"{key} = {value:.3f}" for key, value in figures.items()]
                 if damage and damage[0] == name:
                     lines = damage[1](lines)
@@ -274,14 +297,28 @@ def test_study_reports_every_corner(study, tmp_path):
                            'in run "test run"')
     assert "40 mismatch samples of seeds 10001 to 10040" in text
     assert "ss_0C_2v8" in text and "ss_85C_2v8" in text and "every run holds" in text
+    assert "to no extra or missing transition" in text
 
 
 def test_study_fails_a_short_hold(study):
     assert study(("ss_85C_2v8_sample_10007", lambda lines: ["hold_us = 999.000", *lines[1:]])) == 1
 
 
+@pytest.mark.parametrize("name", ["ss_0C_2v8", "ss_85C_2v8_sample_10007"])
+@pytest.mark.parametrize("missing, status", [("0.000", 0), ("1.000", 1)])
+def test_study_gates_a_missing_transition(study, tmp_path, name, missing, status):
+    def damage(lines):
+        return [line.replace("missing_transitions = 0.000", f"missing_transitions = {missing}") for line in lines]
+    assert study((name, damage)) == status
+    text = (tmp_path / "i1.rst").read_text()
+    assert ("every run holds" if status == 0 else "a run fails") in text
+
+
 @pytest.mark.parametrize("damage, message", [
     (("ss_0C_2v8_sample_10003", lambda lines: lines[:2]), "printed no figure"),
+    (("ss_0C_2v8_sample_10003", lambda lines: lines[:-1]), r"printed no figure: .*\(missing_transitions\)"),
+    (("ss_85C_2v8", lambda lines: [line.replace("missing_transitions = ", "missing_transitions = x")
+                                   for line in lines]), "printed no figure"),
     (("ss_0C_2v8", lambda lines: [line.replace("fall_latency_us = ", "fall_latency_us = x") for line in lines]),
      "printed no figure"),
     (("ss_85C_2v8_sample_10040", lambda lines: lines + ["hold_us = 1.0"]), "printed as"),

@@ -6,7 +6,7 @@ import pytest
 
 from receivercells.measure.ripple import LimitError, hold_limit, main, supply_figures
 from receivercells.measure.tran import WaveformError
-from tests.benches import assert_fails, call_script, fixed_point_figures as figures, run_script
+from tests.benches import assert_fails, call_script, fixed_point_figures as figures, gate_corners, run_script, write_bits
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/ripple"
@@ -77,12 +77,15 @@ def write_run(path, corners, pattern="101", vdd=VDD, ripple=0.0, supply=RIPPLE, 
     (V peak) added to the output where it sits at a rail."""
     total_us = len(pattern) * BIT_US if total_us is None else total_us
     square = pulse(total_us, period_us)
-    time, out = sampled(corners, total_us, ripple_corners=square)
+    gate = gate_corners(pattern, BIT_US)
+    time, out = sampled(corners, total_us, ripple_corners=square + gate)
     shape = np.interp(1e6 * time, [moment for moment, _ in square], [value for _, value in square])
     rail = (out == 0) | (out == vdd)
     out = out + np.where(rail, ripple * shape, 0.0)
+    write_bits(path.parent, BIT_US, len(pattern))
     return write_wrdata(path, {"time": time, "v(out)": out, "v(vdd)": vdd + supply / 2 * shape,
-                               "v(xdut.hold)": np.full_like(time, 0.9 * vdd)})
+                               "v(xdut.hold)": np.full_like(time, 0.9 * vdd),
+                               "v(gate)": np.interp(1e6 * time, *zip(*gate))})
 
 
 # running the script
@@ -115,6 +118,7 @@ def test_clean_run(capsys, tmp_path):
         "hold_us = 1400.000",
         "bit_errors = 0",
         "extra_transitions = 0",
+        "missing_transitions = 0",
         "ripple_mvpp = 50.000",
         "ripple_edges = 4392",
     ]
@@ -128,15 +132,16 @@ def test_ripple_on_the_rails_is_not_counted(capsys, tmp_path):
 
 
 def test_case_file(capsys):
-    status, out, err = call(capsys, CASES / "good.txt", "--vdd", "2", "--bit-us", "1",
+    status, out, err = call(capsys, CASES / "good.txt", "--vdd", "2",
                             "--limits", CASES / "limits_half_us.toml")
     assert status == 0, err
     assert out.splitlines() == ["hold_us_bit1 = 0.830", "hold_us_bit2 = 0.830", "hold_us_bit3 = 0.830",
-                                "hold_us = 0.830", "bit_errors = 0", "extra_transitions = 0", "ripple_mvpp = 50.000",
+                                "hold_us = 0.830", "bit_errors = 0", "extra_transitions = 0",
+                                "missing_transitions = 0", "ripple_mvpp = 50.000",
                                 "ripple_edges = 3"]
 
     # the same bits against the locked 1000 us are all short
-    assert figures(call(capsys, CASES / "good.txt", "--vdd", "2", "--bit-us", "1", "--limits", LIMITS)[1]) \
+    assert figures(call(capsys, CASES / "good.txt", "--vdd", "2", "--limits", LIMITS)[1]) \
         ["bit_errors"] == 3
 
 
@@ -209,16 +214,19 @@ def test_ripple_options(capsys, tmp_path):
 
 def test_tran_run_is_refused(capsys, tmp_path):
     # a run of the tran bench holds a constant v(vdd)
-    time, output = sampled(response("101", [10, 30, 50]), 3 * BIT_US)
+    gate = gate_corners("101", BIT_US)
+    time, output = sampled(response("101", [10, 30, 50]), 3 * BIT_US, ripple_corners=gate)
+    write_bits(tmp_path, BIT_US)
     path = write_wrdata(tmp_path / "tran.txt", {"time": time, "v(out)": output, "v(vdd)": np.full_like(time, VDD),
-                                                "i(vsupply)": np.full_like(time, -1e-6)})
+                                                "i(vsupply)": np.full_like(time, -1e-6),
+                                                "v(gate)": np.interp(1e6 * time, *zip(*gate))})
     status, out, err = call(capsys, path, "--vdd", VDD, "--limits", LIMITS)
     assert_fails(status, out, err, 1)
     assert "0.000 mVpp" in err and "0 rising crossings" in err and str(path) in err
 
 
 def test_half_ripple_case_with_its_own_amplitude(capsys):
-    status, out, err = call(capsys, CASES / "half_ripple.txt", "--vdd", "2", "--bit-us", "1",
+    status, out, err = call(capsys, CASES / "half_ripple.txt", "--vdd", "2",
                             "--limits", CASES / "limits_half_us.toml", "--ripple-mv", "25")
     assert status == 0, err
     assert figures(out)["ripple_mvpp"] == 25.0
@@ -377,7 +385,7 @@ def test_limits_are_a_directory(capsys, good_run, tmp_path):
     ("slow_ripple.txt", "50.000 mVpp of ripple and 2 rising crossings"),
 ])
 def test_bad_case_file(capsys, name, message):
-    status, out, err = call(capsys, CASES / name, "--vdd", "2", "--bit-us", "1", "--limits",
+    status, out, err = call(capsys, CASES / name, "--vdd", "2", "--limits",
                             CASES / "limits_half_us.toml")
     assert_fails(status, out, err, 1)
     assert name in err and message in err
@@ -444,15 +452,14 @@ def test_empty_signoff_dir(capsys, monkeypatch, tmp_path):
 def test_bad_supply(capsys, monkeypatch, vdd):
     if vdd is not None:
         monkeypatch.setenv("SIGNOFF_VDD", vdd)
-    assert_fails(*call(capsys, CASES / "good.txt", "--bit-us", "1"), 2)
+    assert_fails(*call(capsys, CASES / "good.txt"), 2)
     if vdd:
-        assert_fails(*call(capsys, CASES / "good.txt", "--bit-us", "1", "--vdd", vdd), 2)
+        assert_fails(*call(capsys, CASES / "good.txt", "--vdd", vdd), 2)
 
 
 # bad options
 
 @pytest.mark.parametrize("option, value", [
-    ("--bit-us", "0"), ("--bit-us", "-1"), ("--bit-us", "x"), ("--bit-us", "nan"),
     ("--pattern", ""), ("--pattern", "102"), ("--pattern", "1 0"),
     ("--ripple-mv", "0"), ("--ripple-mv", "-50"), ("--ripple-mv", "x"), ("--ripple-mv", "nan"),
     ("--ripple-mv", "inf"), ("--ripple-mv", "5_0"), ("--ripple-mv", ""),
@@ -472,11 +479,11 @@ def test_unknown_option(capsys, option):
 def test_module_faults(tmp_path):
     for result, status in [
         (run_module(), 2),
-        (run_module(CASES / "good.txt", "--bit-us", "1"), 2),
+        (run_module(CASES / "good.txt"), 2),
         (run_module(env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "2.0"}), 1),
-        (run_module(CASES / "nan.txt", "--vdd", "2", "--bit-us", "1"), 1),
-        (run_module(CASES / "no_ripple.txt", "--vdd", "2", "--bit-us", "1"), 1),
-        (run_module(CASES / "good.txt", "--vdd", "2", "--bit-us", "1", "--ripple-mhz", "0"), 2),
+        (run_module(CASES / "nan.txt", "--vdd", "2"), 1),
+        (run_module(CASES / "no_ripple.txt", "--vdd", "2"), 1),
+        (run_module(CASES / "good.txt", "--vdd", "2", "--ripple-mhz", "0"), 2),
         (run_module(CASES / "good.txt", "--vdd", "2", "--limits", CASES / "limits_garbled.toml"), 1),
         (run_module(CASES / "good.txt", "--vdd", "2", "--limits", CASES / "limits_spec_not_rows.toml"), 1),
     ]:
@@ -486,7 +493,43 @@ def test_module_faults(tmp_path):
         assert result.stdout == ""
 
     shutil.copy(CASES / "ends_early.txt", tmp_path / "ripple.txt")
-    result = run_module("--bit-us", "1", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "2.0"})
+    shutil.copy(CASES / "bits.txt", tmp_path / "bits.txt")
+    result = run_module(env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "2.0"})
     assert result.returncode == 1
     assert str(tmp_path / "ripple.txt") in result.stderr
     assert result.stdout == ""
+
+
+# transitions of the pattern that never happen
+
+def test_no_one_at_all(capsys, tmp_path):
+    values = measure(capsys, write_run(tmp_path / "ripple.txt", [(0, 0), (3 * BIT_US, 0)]))
+    assert values["missing_transitions"] == 3
+    assert values["extra_transitions"] == 0
+    assert values["bit_errors"] == 2
+
+
+def test_last_one_never_comes(capsys, tmp_path):
+    out = [(0, 0), (10, 0), (30, VDD), (BIT_US + 30, VDD), (BIT_US + 50, 0), (3 * BIT_US, 0)]
+    values = measure(capsys, write_run(tmp_path / "ripple.txt", out))
+    assert values["missing_transitions"] == 1
+    assert values["extra_transitions"] == 0
+    assert values["bit_errors"] == 1
+
+
+@pytest.mark.parametrize("delay_us, missing", [(BIT_US - 15, 0), (BIT_US - 5, 1)])
+def test_late_one(capsys, tmp_path, delay_us, missing):
+    out = [(0, 0), (delay_us, 0), (delay_us + 20, VDD), (1560, VDD), (1580, 0), (2938, 0), (2958, VDD),
+           (3 * BIT_US, VDD)]
+    values = measure(capsys, write_run(tmp_path / "ripple.txt", out))
+    assert values["missing_transitions"] == missing
+    assert values["extra_transitions"] == missing
+    assert values["bit_errors"] == 1
+
+
+def test_read_from_the_bit_file(capsys, tmp_path):
+    path = write_run(tmp_path / "ripple.txt", response("101", [10, 30, 50]))
+    (tmp_path / "bits.txt").unlink()
+    status, out, err = call(capsys, path, "--vdd", VDD, "--limits", LIMITS)
+    assert_fails(status, out, err, 1)
+    assert "bit file" in err

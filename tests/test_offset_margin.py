@@ -6,6 +6,7 @@ import pytest
 from receivercells.gmid import sizing
 from receivercells.studies import offset_margin as study
 from receivercells.studies.runs import Run, StudyError
+from tests.benches import COUNTED
 
 DESIGN = sizing.Design()
 PERIOD = DESIGN.period
@@ -22,9 +23,9 @@ sigma_mv = {corner}
 least_mv = -4.1
 greatest_mv = 4.0
 """
-TRAN = dict(hold_us=1300.0, extra_transitions=0.0, rise_latency_us=55.0, hold_us_bit1=1409.0,
+TRAN = dict(hold_us=1300.0, extra_transitions=0.0, missing_transitions=0.0, rise_latency_us=55.0, hold_us_bit1=1409.0,
             hold_us_bit2=1300.0, hold_us_bit3=1410.0)
-RIPPLE = dict(hold_us=1300.0, bit_errors=0.0, extra_transitions=0.0)
+RIPPLE = dict(hold_us=1300.0, bit_errors=0.0, extra_transitions=0.0, missing_transitions=0.0)
 
 
 @pytest.fixture(scope="module")
@@ -100,7 +101,10 @@ def test_weak_corners_are_slow_switch_at_120na_and_high_cap():
 def test_limits_come_from_the_locked_rows(limits):
     found = {(item.bench, item.figure): (item.sense, item.bound, item.gates) for item in limits}
     assert found == {("tran", "hold_us"): ("min", 1000, True), ("tran", "extra_transitions"): ("max", 0, True),
-                     ("ripple", "bit_errors"): ("max", 0, True), ("ripple", "extra_transitions"): ("max", 0, True)}
+                     ("tran", "missing_transitions"): ("max", 0, True), ("ripple", "bit_errors"): ("max", 0, True),
+                     ("ripple", "extra_transitions"): ("max", 0, True),
+                     ("ripple", "missing_transitions"): ("max", 0, True)}
+    assert len(limits) == 6
 
 
 # judging, just past each limit and in both orders
@@ -108,8 +112,10 @@ def test_limits_come_from_the_locked_rows(limits):
 @pytest.mark.parametrize("bench, figure, inside, past", [
     ("tran", "hold_us", 1000.0, 999.999),
     ("tran", "extra_transitions", 0.0, 1.0),
+    ("tran", "missing_transitions", 0.0, 1.0),
     ("ripple", "bit_errors", 0.0, 1.0),
     ("ripple", "extra_transitions", 0.0, 1.0),
+    ("ripple", "missing_transitions", 0.0, 1.0),
 ])
 def test_just_past_each_limit(limits, bench, figure, inside, past):
     bound = limit(limits, bench, figure)
@@ -128,10 +134,11 @@ def test_least_hold_is_picked(limits, values, corner):
     assert study.judge(found, [limit(limits, "tran", "hold_us")])[0].run.corner == corner
 
 
+@pytest.mark.parametrize("bench, figure", COUNTED)
 @pytest.mark.parametrize("values, corner", [((2.0, 1.0), "a"), ((1.0, 2.0), "b")])
-def test_most_bit_errors_are_picked(limits, values, corner):
-    found = {"ripple": {(name, 0.01956): run(name, "ripple", bit_errors=value) for name, value in zip("ab", values)}}
-    assert study.judge(found, [limit(limits, "ripple", "bit_errors")])[0].run.corner == corner
+def test_most_errors_are_picked(limits, bench, figure, values, corner):
+    found = {bench: {(name, 0.01956): run(name, bench, **{figure: value}) for name, value in zip("ab", values)}}
+    assert study.judge(found, [limit(limits, bench, figure)])[0].run.corner == corner
 
 
 @pytest.mark.parametrize("holds, least", [((1409.0, 1300.0, 1410.0), (1300e-6, 2)),
@@ -204,6 +211,42 @@ def test_a_deck_given_another_vthr_fails(tmp_path):
 def test_a_bench_that_did_not_run_fails(tmp_path):
     with pytest.raises(StudyError, match="did not run"):
         study.gather(tmp_path, "ripple", GROUP, list(RIPPLE))
+
+
+# both benches of a group, read back as the study reads them
+
+def fake_simulate(changes=None):
+    # changes by (bench, corner) go into that run's post.log, a None leaving the figure out
+    def simulate(config, benches, out, corners=None, at=None, **_):
+        for bench in benches:
+            for corner in corners:
+                for vthr in at["vthr"]:
+                    figures = dict(TRAN if bench == "tran" else RIPPLE, **(changes or {}).get((bench, corner), {}))
+                    write_run(out, bench, corner, vthr,
+                              {name: value for name, value in figures.items() if value is not None})
+        return ""
+    return simulate
+
+
+@pytest.mark.parametrize("bench", study.BENCHES)
+@pytest.mark.parametrize("missing, failed", [(0.0, []), (1.0, ["ss_0C_2v0_high120"])])
+def test_simulated_runs_gate_a_missing_transition(tmp_path, monkeypatch, limits, bench, missing, failed):
+    monkeypatch.setattr(study.runs, "simulate", fake_simulate({(bench, "ss_0C_2v0_high120"):
+                                                               dict(missing_transitions=missing)}))
+    verdicts = study.judge(study.simulate([GROUP], tmp_path), limits)
+    failing = {(item.limit.bench, item.limit.figure): [run.corner for run in item.failed] for item in verdicts}
+    assert failing.pop((bench, "missing_transitions")) == failed
+    assert not any(failing.values())
+
+
+@pytest.mark.parametrize("bench", study.BENCHES)
+@pytest.mark.parametrize("value, message", [(None, r"printed no figure.*missing_transitions"),
+                                            (math.nan, "missing_transitions is nan")])
+def test_simulated_runs_without_missing_transitions_fail(tmp_path, monkeypatch, bench, value, message):
+    monkeypatch.setattr(study.runs, "simulate", fake_simulate({(bench, "sf_0C_2v0_high120"):
+                                                               dict(missing_transitions=value)}))
+    with pytest.raises(StudyError, match=message):
+        study.simulate([GROUP], tmp_path)
 
 
 # the comparator's low time
@@ -409,11 +452,20 @@ def test_report_names_the_run_the_sigma_and_make_mc(tmp_path, limits):
                            "in run \"make offset-margin, test\"")
     assert "1.520 mV" in text and '"make mc RUNS=200 SEED=1, 2026-12-23"' in text
     assert "every gating figure holds" in text and "inside" in text
+    assert "     - tran missing_transitions\n     - ripple hold_us\n" in text
+    assert "     - ripple extra_transitions\n     - ripple missing_transitions\n" in text
     assert text.count("   * - tt_0C_2v0\n") == 2 and text.count("   * - sf_0C_2v0_high120\n") == 4
     assert "   * - sf_0C_2v0_high120\n     - 55.0\n     - 52.0\n     - 0.95\n     - 0.85 to 1.65\n     - inside" \
         in text
     assert "Its cycles are fractional" in text and "whole cycles" not in text
     assert "does not move" not in text and "later window" not in text
+
+    missing = dict(found, ripple=dict(found["ripple"]))
+    missing["ripple"][("tt_0C_2v0", 0.01956)] = run("tt_0C_2v0", "ripple", missing_transitions=1.0)
+    text = study.report("x", 1.52e-3, summary, groups, missing, study.judge(missing, limits), lows, holds)
+    assert "a gating figure fails" in text
+    assert "   * - ripple missing_transitions (changes of the pattern)\n     - at most 0\n     - 1\n" \
+        "     - tt_0C_2v0, vthr 19.56 mV\n     - -1\n     - 1 of 3\n" in text
 
     failing = [study.LowTime("sf_0C_2v0_high120", 0.0, 0.0, 20, width, t_open, band)]
     text = study.report("x", 1.52e-3, summary, groups, found, verdicts, failing, holds)

@@ -87,10 +87,15 @@ def test_gate_of_101_is_that_of_the_tran_bench():
 def test_deck_keeps_the_tran_bench_lines():
     tran = (ROOT / "benches/tran.sp").read_text().splitlines()
     deck = prbs.deck().splitlines()
+    kept = (".param", ".csparam", "vsupply", "iref", "bask", "vref", "xdut", "cload", "set", "let", "tran", "wrdata",
+            "print")
     for line in tran:
-        if line.startswith((".param", "vsupply", "iref", "bask", "vref", "xdut", "cload", "set", "wrdata")):
-            assert line in deck
-    assert "tran 0.5u 46848u 0 0.5u" in deck
+        if line.startswith(kept):
+            assert (f".param bits={prbs.LENGTH}" if line == ".param bits=3" else line) in deck
+    assert ".param bits=3" in tran and ".param bits=3" not in deck
+    assert ".param bit=1464u" in deck and "tran 0.5u $&stop 0 0.5u" in deck
+    assert "wrdata tran.txt v(out) v(vdd) i(vsupply) v(gate) v(xdut.hold) v(xdut.cmp)" in deck
+    assert "print bit bits > bits.txt" in deck
 
 
 def test_study_configuration_measures_the_same_pattern():
@@ -140,12 +145,14 @@ def test_study_corners_add_the_typical_ones_once():
 
 # limits and the comparison
 
-@pytest.mark.parametrize("figure, inside, past", [("hold_us", 1000.0, 999.999), ("extra_transitions", 0.0, 1.0)])
+@pytest.mark.parametrize("figure, inside, past", [("hold_us", 1000.0, 999.999), ("extra_transitions", 0.0, 1.0),
+                                                  ("missing_transitions", 0.0, 1.0)])
 def test_just_past_each_limit(figure, inside, past):
-    bounds = [runs.limit("bit_hold"), prbs.EXTRA]
+    bounds = [runs.limit("bit_hold"), prbs.EXTRA, prbs.MISSING]
     limit = next(bound for bound in bounds if bound.figure == figure)
-    sample = [Run("prbs", corner, (), None, {**dict(hold_us=1200.0, extra_transitions=0.0), figure: value},
-                  Path(".")) for corner, value in (("a", inside), ("b", past))]
+    figures = dict(hold_us=1200.0, extra_transitions=0.0, missing_transitions=0.0)
+    sample = [Run("prbs", corner, (), None, {**figures, figure: value}, Path("."))
+              for corner, value in (("a", inside), ("b", past))]
     judged = runs.judge(sample, [limit])[0]
     assert [other.corner for other in judged.failed] == ["b"]
     assert judged.worst.corner == "b"
@@ -235,17 +242,18 @@ def bit_holds(hold):
     return holds
 
 
-def fake_simulate(holds, damage=None, fall=200.0):
+def fake_simulate(holds, damage=None, fall=200.0, missing=None):
     def simulate(config, benches, out, corners=None, cores=None, **_):
         bench, = benches
         for corner in corners or ORDER:
             folder = Path(out) / "spec" / bench / corner
             folder.mkdir(parents=True)
             figures = dict(hold_us=holds.get(corner, 1300.0), supply_current_ua=3.0, fall_latency_us=fall,
-                           extra_transitions=0)
+                           extra_transitions=0, missing_transitions=0)
             if bench == "prbs":
                 figures.update(bit_holds(figures["hold_us"] - 3.0))
                 figures["hold_us"] -= 3.0
+                figures["missing_transitions"] = (missing or {}).get(corner, 0)
             lines = [f"{name} = {value}" for name, value in figures.items()]
             if damage and (bench, corner) == damage[:2]:
                 lines = damage[2](lines)
@@ -259,8 +267,8 @@ def study(tmp_path, monkeypatch):
     monkeypatch.setattr(prbs, "OUT", tmp_path / "out")
     monkeypatch.setattr(prbs.runs, "typical_fall", lambda *_: 200.0)
 
-    def start(holds, damage=None, fall=200.0):
-        monkeypatch.setattr(runs, "simulate", fake_simulate(holds, damage, fall))
+    def start(holds, damage=None, fall=200.0, missing=None):
+        monkeypatch.setattr(runs, "simulate", fake_simulate(holds, damage, fall, missing))
         return prbs.run_study(None, "test run", tmp_path / "prbs.rst")
     return start
 
@@ -274,10 +282,25 @@ def test_study_picks_runs_and_reports(study, tmp_path):
         sorted([*ORDER[:4], "ff_0C_2v8", "ss_85C_2v0"])
     assert "1097 us at ff_0C_2v8, 97 us above the 1000 us of bit_hold" in text
     assert "the fall agrees with the hand fall, and the comparison with tran holds" in text
+    assert "The greatest number of extra transitions is 0, and of missing ones 0." in text
 
 
 def test_study_fails_a_short_hold(study):
     assert study({"ff_0C_2v8": 1001.0}) == 1
+
+
+@pytest.mark.parametrize("missing, status", [(0, 0), (1, 1)])
+def test_study_gates_a_missing_transition(study, tmp_path, missing, status):
+    assert study({"ff_0C_2v8": 1100.0}, missing={"ff_0C_2v8": missing}) == status
+    text = (tmp_path / "prbs.rst").read_text()
+    assert ("every run holds bit_hold" if status == 0 else "Result: a run fails") in text
+    assert f"of missing ones {missing}." in text
+
+
+@pytest.mark.parametrize("counts", [(1, 2), (2, 1)])
+def test_report_names_the_most_missing_transitions_in_both_orders(study, tmp_path, counts):
+    assert study({}, missing=dict(zip(["tt_0C_2v0", "tt_85C_2v8"], counts))) == 1
+    assert "of missing ones 2." in (tmp_path / "prbs.rst").read_text()
 
 
 def test_study_fails_a_fall_off_the_hand_fall(study, tmp_path):
@@ -291,6 +314,10 @@ def test_study_fails_a_fall_off_the_hand_fall(study, tmp_path):
     (("prbs", "tt_0C_2v0", lambda lines: [line for line in lines if not line.startswith("hold_us_bit9 ")]),
      "printed no figure"),
     (("prbs", "tt_0C_2v0", lambda lines: lines + ["hold_us = 1200"]), "printed as"),
+    (("prbs", "tt_0C_2v8", lambda lines: [line for line in lines if not line.startswith("missing_transitions")]),
+     r"printed no figure: .*\(missing_transitions\)"),
+    (("prbs", "tt_0C_2v8", lambda lines: [line.replace("missing_transitions = 0", "missing_transitions = nan")
+                                          for line in lines]), "missing_transitions is nan"),
     (("tran", "ss_0C_2v8", lambda lines: [line.replace("1300.0", "inf") for line in lines]), "is inf"),
     (("tran", "ss_0C_2v8", lambda lines: [line.replace("1300.0", "13oo") for line in lines]), "not a number"),
     (("tran", "ss_0C_2v8", lambda lines: [line.replace("1300.0", "fast") for line in lines]), "printed no"),

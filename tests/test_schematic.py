@@ -193,9 +193,28 @@ def test_mult_apart_from_m_fails(netlist, sizes):
 
 
 def test_capacitor_units_fail(netlist, sizes):
-    text = with_parameter(with_parameter(netlist, "xc", "m", 5), "xc", "mf", 5)
+    text = with_parameter(with_parameter(netlist, "xc", "m", 5), "xc", "mult", 5)
     faults = check.check_netlist(text, sizes)
     assert len(faults) == 1 and faults[0].startswith("c ") and "units 6" in faults[0]
+
+
+def test_capacitor_passes_its_units_to_the_mismatch_model(netlist):
+    lines, start, end = statement_span(netlist, "xc")
+    words = " ".join(lines[start:end]).lower().split()
+    assert "mult=6" in words and "m=6" in words
+
+
+@pytest.mark.parametrize("instance", ["xc", "xmi1"])
+def test_multiplier_without_mult_fails(netlist, sizes, instance):
+    """The kit's cap_mim_m3_1 reads mult in its mismatch term and takes no MF."""
+    lines, start, end = statement_span(netlist, instance)
+    changed = [re.sub(r"\smult=\S+", " MF=6" if instance == "xc" else "", line, flags=re.IGNORECASE)
+               for line in lines[start:end]]
+    assert changed != lines[start:end]
+    text = "\n".join(lines[:start] + changed + lines[end:]) + "\n"
+    faults = check.check_netlist(text, sizes)
+    device = instance[1:]
+    assert any(fault.startswith(f"{device} ") and "no mult=" in fault for fault in faults), faults
 
 
 def test_several_fingers_per_instance_fail(netlist, sizes):

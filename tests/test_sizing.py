@@ -304,7 +304,7 @@ CORNERS = configured_corners()
 
 def test_every_corner_is_counted():
     names = [name for name, _ in CORNERS]
-    assert len(names) == 22 and len(set(names)) == 22
+    assert len(names) == 23 and len(set(names)) == 23
 
 
 @pytest.mark.parametrize("name, corner", CORNERS, ids=[name for name, _ in CORNERS])

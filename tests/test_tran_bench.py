@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from receivercells.gmid import sizing
+from receivercells.measure.tran import read_waveform
 from tests.benches import ROOT, build_netlist, corner_header, figures, run_deck
 from tests.conftest import SIZES
 
@@ -22,14 +23,18 @@ def netlist():
     return build_netlist()
 
 
-def run_tran(folder, corner, netlist):
-    """benches/tran.sp at one corner, as signoff composes it, and the post script's figures."""
-    run_deck(folder, ROOT / "benches/tran.sp", corner_header(corner, netlist), timeout=600)
-    post = subprocess.run([sys.executable, "-m", "receivercells.measure.tran"], cwd=ROOT, capture_output=True,
+def post(folder, corner):
+    return subprocess.run([sys.executable, "-m", "receivercells.measure.tran"], cwd=ROOT, capture_output=True,
                           text=True, timeout=120,
                           env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{corner.vdd:g}"))
-    assert post.returncode == 0, post.stderr
-    return figures(post.stdout)
+
+
+def run_tran(folder, corner, netlist, deck=ROOT / "benches/tran.sp"):
+    """A tran deck at one corner, as signoff composes it, and the post script's figures."""
+    run_deck(folder, deck, corner_header(corner, netlist), name="tran", timeout=600)
+    result = post(folder, corner)
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
 
 
 @pytest.fixture(scope="module")
@@ -63,8 +68,8 @@ def test_supply_current_matches_the_hand_sum(slow_fall, tables):
 
 def test_comparator_low_time_lies_inside_the_hand_window(tmp_path, netlist):
     run_tran(tmp_path, TYPICAL_COLD, netlist)
-    data = np.loadtxt(tmp_path / "tran.txt", skiprows=1)
-    time, compare = data[:, 0], data[:, 5]
+    waveform = read_waveform(tmp_path / "tran.txt", ("v(xdut.cmp)",))
+    time, compare = waveform["time"], waveform["v(xdut.cmp)"]
     design = sizing.Design()
 
     # whole carrier cycles of the first bit, once the hold node is up
@@ -80,3 +85,34 @@ def test_comparator_low_time_lies_inside_the_hand_window(tmp_path, netlist):
     # the budget takes the recovery off each window; a comparator of the wrong sense would stay
     # low for the rest of the cycle instead
     assert window - design.recovery <= low_time <= window + design.recovery
+
+
+# the bit time is set in the deck alone
+
+def test_deck_of_another_bit_time(tmp_path, netlist):
+    deck = tmp_path / "deck" / "short_bits.sp"
+    deck.parent.mkdir()
+    text = (ROOT / "benches/tran.sp").read_text()
+    assert ".param bit=1464u\n" in text
+    deck.write_text(text.replace(".param bit=1464u\n", ".param bit=1000u\n"))
+    printed = run_tran(tmp_path, TYPICAL_COLD, netlist, deck)
+
+    # each bit is 1000 us long, and the 1 that is held for most of a 1464 us bit fills this one
+    assert 900 < printed["hold_us_bit1"] < 1000
+    assert printed["missing_transitions"] == 0 and printed["extra_transitions"] == 0
+    tran = read_waveform(tmp_path / "tran.txt", ("v(out)",))
+    assert tran["time"][-1] == pytest.approx(3000e-6, abs=1e-9)
+
+
+def test_deck_whose_gate_disagrees(tmp_path, netlist):
+    deck = tmp_path / "deck" / "fixed_gate.sp"
+    deck.parent.mkdir()
+    text = (ROOT / "benches/tran.sp").read_text()
+    gate = "vgate gate 0 pwl(0 0 1u 1 {bit} 1 {bit+1u} 0 {2*bit} 0 {2*bit+1u} 1)"
+    assert gate in text
+    fixed = "vgate gate 0 pwl(0 0 1u 1 1464u 1 1465u 0 2928u 0 2929u 1)"
+    deck.write_text(text.replace(gate, fixed).replace(".param bit=1464u\n", ".param bit=1000u\n"))
+    run_deck(tmp_path, deck, corner_header(TYPICAL_COLD, netlist), name="tran", timeout=600)
+    result = post(tmp_path, TYPICAL_COLD)
+    assert result.returncode == 1
+    assert "away from every edge" in result.stderr and result.stdout == ""

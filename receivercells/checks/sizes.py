@@ -458,6 +458,8 @@ def check_device(instance, entry, subcircuit, faults):
     multiplier = parameters.get("m", "1")
     compare(label, f"m={multiplier}", f"{count_name} {entry.count}", entry.count,
             spice_number(multiplier), faults)
+    if entry.count > 1 and "mult" not in parameters:
+        faults.append(f"{label}: no mult=, so the kit's mismatch model takes it for one {count_name[:-1]}")
     for other in ("mult", "mf"):
         if other not in parameters:
             continue

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from receivercells.measure.tran import (VALID_ONE, VALID_ZERO, WaveformError, check_span, format_figure, longest_run,
-                                        pattern_changes, positive, read_arguments, read_waveform, transitions,
+from receivercells.measure.tran import (VALID_ONE, VALID_ZERO, WaveformError, bit_transitions, check_span,
+                                        format_figure, longest_run, positive, read_arguments, read_run, transitions,
                                         waveform_parser, window)
 
 FILE_NAME = "ripple.txt"
@@ -65,7 +65,7 @@ def figures(time, out, vdd, bit, pattern, hold_min):
     values = {f"hold_us_bit{number}": 1e6 * hold for number, hold in enumerate(holds, 1)}
     values["hold_us"] = 1e6 * min(holds)
     values["bit_errors"] = sum(int(hold < hold_min) for hold in holds)
-    values["extra_transitions"] = max(0, transitions(out, vdd / 2) - pattern_changes(pattern))
+    values["extra_transitions"], values["missing_transitions"], _ = bit_transitions(time, out, vdd / 2, pattern, bit)
     return values
 
 
@@ -116,9 +116,8 @@ def main(argv):
 
     try:
         hold_min = hold_limit(arguments.limits) / 1e6
-        waveform = read_waveform(arguments.file, names=("v(out)", "v(vdd)"))
-        values = figures(waveform["time"], waveform["v(out)"], arguments.vdd, arguments.bit, arguments.pattern,
-                         hold_min)
+        waveform, bit, pattern = read_run(arguments, ("v(out)", "v(vdd)"))
+        values = figures(waveform["time"], waveform["v(out)"], arguments.vdd, bit, pattern, hold_min)
         values.update(supply_figures(waveform["time"], waveform["v(vdd)"], arguments.vdd, arguments.ripple_mv,
                                      arguments.ripple_mhz))
     except LimitError as error:

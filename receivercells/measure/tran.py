@@ -1,17 +1,25 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 FILE_NAME = "tran.txt"
-BIT_US = 1464
-PATTERN = "101"
+
+# the deck prints its bit time and bit count into this file beside the waveform
+BIT_FILE = "bits.txt"
+GATE = "v(gate)"
 
 # a run may stop this short of the end of its last bit, and its last sample is held over the gap
 SLACK = 1e-9
+
+# the gate must be this close to shut or open in the middle of a bit, and may change only this
+# share of a bit from a bit edge
+GATE_TOLERANCE = 0.01
+GATE_EDGE_SHARE = 0.01
 
 # fractions of vdd at which a 1 and a 0 are valid
 VALID_ONE = 0.7
@@ -83,6 +91,32 @@ def read_waveform(path, names=("v(out)", "i(vsupply)")):
         raise WaveformError(f"line {numbers[row]}: time goes back from {time[row - 1]:.9g} s to {time[row]:.9g} s")
 
     return {name: data[:, header.index(name)] for name in wanted}
+
+
+def read_bits(path):
+    """Bit time in s and bit count that a deck printed ("bit = 1.464e-03" and "bits = 3")."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise WaveformError(f"bit file {path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise WaveformError(f"bit file {path}: is not a text file") from None
+
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        value = positive(match.group(2)) if match else None
+        if match is None or match.group(1) not in ("bit", "bits") or match.group(1) in values or value is None:
+            raise WaveformError(f"bit file {path}: {line.strip()!r} is not one of 'bit = SECONDS' and "
+                                f"'bits = COUNT' with a positive value")
+        values[match.group(1)] = value
+    if set(values) != {"bit", "bits"}:
+        raise WaveformError(f"bit file {path}: needs both 'bit = SECONDS' and 'bits = COUNT'")
+    if values["bits"] != round(values["bits"]):
+        raise WaveformError(f"bit file {path}: bits = {values['bits']:g} is not a whole number")
+    return values["bit"], int(values["bits"])
 
 
 def check_span(time, end):
@@ -167,6 +201,24 @@ def mean(time, value):
     return area / (time[-1] - time[0])
 
 
+def crossings(time, value, level):
+    """Moments at which a waveform crosses the level, and their senses (1 rising, -1 falling).
+
+    A sample exactly at the level keeps the state before it, and a first sample exactly at the
+    level counts as below, as in transitions.
+    """
+    state = np.sign(value - level)
+    if state[0] == 0:
+        state[0] = -1
+    known = np.maximum.accumulate(np.where(state != 0, np.arange(len(state)), 0))
+    held = state[known]
+    change = np.flatnonzero(held[1:] != held[:-1]) + 1
+
+    # each crossing lies on the segment that leaves the last sample on the old side
+    moments = crossing(time, value, level, known[change - 1] + 1)
+    return np.asarray(moments, dtype=float), held[change]
+
+
 def transitions(value, level):
     """Crossings of the level over a whole waveform.
 
@@ -186,24 +238,77 @@ def pattern_changes(pattern):
     return sum(before != after for before, after in zip(levels, levels[1:]))
 
 
+def read_pattern(time, gate, bit, count):
+    """The bits of a run, read from the gate that switches its carrier.
+
+    The gate is read in the middle of each bit, and a crossing of half its swing away from a bit
+    edge means that the deck's gate and its bit time disagree.
+    """
+    check_span(time, count * bit)
+    if time[-1] > count * bit + SLACK:
+        raise WaveformError(f"ends at {time[-1]:.9g} s, after its last bit ends at {count * bit:.9g} s")
+
+    pattern = ""
+    for index in range(count):
+        level = value_at(time, gate, (index + 0.5) * bit, True)
+        nearest = round(level)
+        if nearest not in (0, 1) or abs(level - nearest) > GATE_TOLERANCE:
+            raise WaveformError(f"{GATE} is {level:.4g} in the middle of bit {index + 1}, neither shut (0) nor open (1)")
+        pattern += str(nearest)
+
+    moments, _ = crossings(time, gate, 0.5)
+    for moment in moments:
+        edge = round(moment / bit) * bit
+        if abs(moment - edge) > GATE_EDGE_SHARE * bit:
+            raise WaveformError(f"{GATE} changes at {moment:.9g} s, away from every edge of a bit of {bit:.9g} s")
+    return pattern
+
+
+def bit_transitions(time, value, level, pattern, bit):
+    """The output's crossings of the level, bit by bit.
+
+    A bit whose level differs from the one before (a 0 before the first bit) expects one crossing
+    in its own sense inside the bit. Without it the change is missing, and every other crossing in a
+    bit is extra. Returns the extra and missing counts and, for each bit that changes level, the time
+    from its start to that crossing, or None.
+    """
+    moments, senses = crossings(time, value, level)
+    extra = missing = 0
+    latencies = {}
+    previous = 0
+    for index, high in enumerate(int(level) for level in pattern):
+        start, end = index * bit, (index + 1) * bit
+        inside = (moments >= start) & ((moments <= end) if index == len(pattern) - 1 else (moments < end))
+        own = moments[inside & (senses == (1 if high else -1))]
+        if high != previous:
+            latencies[index] = float(own[0]) - start if own.size else None
+            missing += not own.size
+            extra += int(np.count_nonzero(inside)) - bool(own.size)
+        else:
+            extra += int(np.count_nonzero(inside))
+        previous = high
+    return extra, missing, latencies
+
+
 # figures
 
 def bit_figures(time, out, current, vdd, bit, pattern):
     """Hold, mean supply current and latency of every bit, in s and A.
 
-    The supply current is -i(vsupply). The latency is None for a bit whose output never
-    passes vdd/2 inside its own window.
+    The supply current is -i(vsupply). The latency of a bit that changes level is the time to the
+    output's crossing of vdd/2 in its sense inside the bit; that of a bit that keeps its level is the
+    time to the first instant past vdd/2. Either is None when it does not happen inside the bit.
     """
-    pattern = [int(level) for level in pattern]
     check_span(time, len(pattern) * bit)
+    _, _, changes = bit_transitions(time, out, vdd / 2, pattern, bit)
 
     bits = []
-    for index, level in enumerate(pattern):
+    for index, level in enumerate(int(level) for level in pattern):
         start, end = index * bit, (index + 1) * bit
         high = level == 1
         times, values = window(time, out, start, end)
         hold = longest_run(times, values, (VALID_ONE if high else VALID_ZERO) * vdd, high)
-        latency = first_past(times, values, vdd / 2, high)
+        latency = changes[index] if index in changes else first_past(times, values, vdd / 2, high)
         times, currents = window(time, current, start, end)
         bits.append({"level": level, "hold": hold, "current": -mean(times, currents), "latency": latency})
     return bits
@@ -237,7 +342,9 @@ def figures(time, out, current, vdd, bit, pattern):
         if latencies:
             values[name] = 1e6 * max(latencies)
 
-    values["extra_transitions"] = max(0, transitions(out, vdd / 2) - pattern_changes(pattern))
+    extra, missing, _ = bit_transitions(time, out, vdd / 2, pattern, bit)
+    values["extra_transitions"] = extra
+    values["missing_transitions"] = missing
     return values, notes
 
 
@@ -272,8 +379,9 @@ def waveform_parser(prog, description, file_name, supply="supply of the corner i
     parser.add_argument("file", nargs="?", type=Path,
                         help=f"waveform written by wrdata (default $SIGNOFF_DIR/{file_name})")
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help=f"{supply} (default $SIGNOFF_VDD)")
-    parser.add_argument("--bit-us", default=str(BIT_US), help=f"bit time in us (default {BIT_US})")
-    parser.add_argument("--pattern", default=PATTERN, help=f"bits of the run, first bit first (default {PATTERN})")
+    parser.add_argument("--bits", type=Path, help=f"bit time and count printed by the deck (default {BIT_FILE} "
+                                                  f"beside the waveform)")
+    parser.add_argument("--pattern", help="bits that the run's gate must show, first bit first (default: any)")
     return parser
 
 
@@ -293,14 +401,22 @@ def read_arguments(parser, argv, file_name):
         parser.error(f"{arguments.file}: supply {arguments.vdd!r} is not a positive number")
     arguments.vdd = vdd
 
-    bit_us = positive(arguments.bit_us)
-    if bit_us is None:
-        parser.error(f"{arguments.file}: bit time {arguments.bit_us!r} is not a positive number of us")
-    arguments.bit = bit_us / 1e6
+    if arguments.bits is None:
+        arguments.bits = arguments.file.parent / BIT_FILE
 
-    if not arguments.pattern or set(arguments.pattern) - {"0", "1"}:
+    if arguments.pattern is not None and (not arguments.pattern or set(arguments.pattern) - {"0", "1"}):
         parser.error(f"{arguments.file}: pattern {arguments.pattern!r} is not a string of 0 and 1")
     return arguments
+
+
+def read_run(arguments, names):
+    """The waveform of a run with its bit time and pattern, the pattern checked against an expected one."""
+    bit, count = read_bits(arguments.bits)
+    waveform = read_waveform(arguments.file, (*names, GATE))
+    pattern = read_pattern(waveform["time"], waveform[GATE], bit, count)
+    if arguments.pattern is not None and pattern != arguments.pattern:
+        raise WaveformError(f"its gate gives the bits {pattern}, not {arguments.pattern}")
+    return waveform, bit, pattern
 
 
 def parse_arguments(argv):
@@ -312,9 +428,9 @@ def main(argv):
     arguments = parse_arguments(argv[1:])
 
     try:
-        waveform = read_waveform(arguments.file)
-        values, notes = figures(waveform["time"], waveform["v(out)"], waveform["i(vsupply)"],
-                                arguments.vdd, arguments.bit, arguments.pattern)
+        waveform, bit, pattern = read_run(arguments, ("v(out)", "i(vsupply)"))
+        values, notes = figures(waveform["time"], waveform["v(out)"], waveform["i(vsupply)"], arguments.vdd, bit,
+                                pattern)
     except WaveformError as error:
         print(f"tran: {arguments.file}: {error}", file=sys.stderr)
         return 1

@@ -25,6 +25,14 @@ def unit_side(value):
     return drawn - rules.M3_DW
 
 
+def shown_above(limit, value):
+    """limit in the fewest significant digits, two or more, that still print it above value."""
+    for digits in range(2, 18):
+        if float(f"{limit:.{digits}g}") > value:
+            break
+    return f"{limit:.{digits}g}"
+
+
 def plan(value_pf):
     """The fewest equal square units, each on the grid, that make value_pf.
 
@@ -36,7 +44,7 @@ def plan(value_pf):
     smallest = unit_value(rules.MIM_MIN_SIDE)
     if value < smallest * (1 - 1e-9):
         raise ValueError(f"capacitance = {value_pf} pF is under the smallest unit of "
-                         f"{smallest * 1e12:.4f} pF")
+                         f"{shown_above(smallest * 1e12, value_pf)} pF")
     count = math.ceil(value / unit_value(rules.MIM_MAX_SIDE) - 1e-9)
     side = unit_side(value / count)
     side = round(side / rules.GRID) * rules.GRID
@@ -44,18 +52,27 @@ def plan(value_pf):
 
 
 def grid_shape(count):
-    """One row of up to three units, else two rows, so every unit has an outer edge."""
-    rows = 1 if count <= 3 else 2
+    """(rows, columns): one row of up to three units, two rows up to eight, else near square.
+
+    The units fill the rows from the bottom, so only the top row can be short.
+    """
+    if count <= 3:
+        rows = 1
+    elif count <= 8:
+        rows = 2
+    else:
+        rows = round(math.sqrt(count))
     return rows, math.ceil(count / rows)
 
 
 def capacitor(name, value_pf):
     """A MiM array of value_pf with ports top (met4) and bot (met3).
 
-    The bottom plates are one met3 sheet.  Each top plate is strapped by a
-    narrow met4 line over one column of via3, out to a met4 bus beyond the
-    sheet: met4 over the sheet is kept small because the extraction counts
-    it as top to bottom capacitance.
+    The bottom plates are one met3 sheet.  Each column of units is cut into
+    an upper and a lower half, and each half is strapped by one narrow met4
+    line over the via3 column of every unit in it, out to a met4 bus above or
+    below the sheet.  Met4 over the sheet is kept small because the
+    extraction counts it as top to bottom capacitance.
     """
     count, side_um = plan(value_pf)
     rows, columns = grid_shape(count)
@@ -71,6 +88,7 @@ def capacitor(name, value_pf):
     via_pitch = VIA3 + nm(rules.VIA3_2)
     top_bus = height + plate + BUS_GAP
     bottom_bus = -plate - BUS_GAP
+    lower = rows // 2
     for index in range(count):
         row, column = divmod(index, columns)
         x, y = column * pitch, row * pitch
@@ -78,9 +96,12 @@ def capacitor(name, value_pf):
         centre = x + floor_grid(side // 2)
         drawing.cuts(layers.VIA3, y, y + side, centre - VIA3 // 2, VIA3, via_pitch, margin,
                      vertical=True)
-        if row == rows - 1:
+
+        # each half-column strap is drawn at the innermost unit of its half, and an upper
+        # one also crosses the place that a short top row leaves empty
+        if row == lower:
             drawing.rect(layers.MET4, centre - STRAP // 2, y, centre + STRAP // 2, top_bus + BUS)
-        else:
+        elif row == lower - 1:
             drawing.rect(layers.MET4, centre - STRAP // 2, bottom_bus - BUS, centre + STRAP // 2, y + side)
 
     # buses beyond the sheet, joined at the right

@@ -26,12 +26,15 @@ GROUPS = (
       "ss_0C_2v0_low120", "ss_0C_2v8_low120", "ss_85C_2v0_low120", "ss_85C_2v8_low120",
       "ff_0C_2v0_high80", "ff_0C_2v8_high80", "ff_85C_2v0_high80", "ff_85C_2v8_high80"), (0.0,)),
     (("ff_0C_2v0", "ff_85C_2v0"), PHASES),
+    (("ss_0C_2v0", "ss_85C_2v0", "ss_0C_2v8", "sf_0C_2v0"), PHASES),
 )
 
 # the figures that every run of a bench must print, in the order of the report's tables
 FIGURES = {
-    "tran": ("hold_us", "supply_current_ua", "rise_latency_us", "fall_latency_us", "extra_transitions"),
-    "ripple": ("hold_us_bit1", "hold_us_bit2", "hold_us_bit3", "hold_us", "bit_errors", "extra_transitions"),
+    "tran": ("hold_us", "supply_current_ua", "rise_latency_us", "fall_latency_us", "extra_transitions",
+             "missing_transitions"),
+    "ripple": ("hold_us_bit1", "hold_us_bit2", "hold_us_bit3", "hold_us", "bit_errors", "extra_transitions",
+               "missing_transitions"),
 }
 BENCHES = tuple(FIGURES)
 
@@ -64,6 +67,7 @@ def limits(path=LIMITS):
 
     # the pattern itself has three transitions, so any more is a glitch of the output
     found.append(Limit("three transitions of the pattern", "tran", "extra_transitions", 0.0, "max", True))
+    found.append(Limit("changes of the pattern", "tran", "missing_transitions", 0.0, "max", True))
 
     ripple = [limit for limit in rows.values() if limit.bench == "ripple"]
     if not {limit.figure for limit in ripple} >= {"bit_errors", "extra_transitions"}:
@@ -74,6 +78,7 @@ def limits(path=LIMITS):
     if hold is None or hold.sense != "min" or hold.figure != "hold_us":
         raise StudyError(f"{path} has no row {HOLD_ROW} with a min for hold_us")
     ripple.append(Limit(HOLD_ROW, "ripple", "hold_us", hold.bound, "min", hold.gates))
+    ripple.append(Limit("changes of the pattern", "ripple", "missing_transitions", 0.0, "max", True))
     return found + ripple
 
 

@@ -22,7 +22,6 @@ BENCH = "tran"
 
 SAMPLES = 40
 SEED = 1
-BIT = 1464e-6
 ZERO_BIT = 2
 
 # the corners of the slowest fall: ss at the high supply, with the least reference current and high passives
@@ -31,10 +30,11 @@ SLOW_FALL = {"process": "ss", "vdd": 2.8, "ibias": 80e-9, "passives": "high"}
 # inverter A's devices whose gates are on the hold node
 THRESHOLD_DEVICES = ("ma_n1", "ma_n2", "ma_p1", "ma_p2")
 
-FIGURES = ("hold_us", f"hold_us_bit{ZERO_BIT}", "fall_latency_us", "extra_transitions")
+FIGURES = ("hold_us", f"hold_us_bit{ZERO_BIT}", "fall_latency_us", "extra_transitions", "missing_transitions")
 
 # the pattern itself has three transitions, so any more is a glitch of the output
 EXTRA = Limit("extra_transitions", BENCH, "extra_transitions", 0.0, "max", True)
+MISSING = Limit("missing_transitions", BENCH, "missing_transitions", 0.0, "max", True)
 
 # the band of the comparison is this many standard deviations of a sample sigma each way
 Z = 3.0
@@ -189,10 +189,11 @@ class FallParts:
     slope: float
 
 
-def fall_parts(folder, bit=BIT, number=ZERO_BIT):
+def fall_parts(folder, number=ZERO_BIT):
     """Hold node at the edge of the 0 bit, at the output's crossing of vdd/2, and its slope between."""
     path = Path(folder) / tran.FILE_NAME
     try:
+        bit, _ = tran.read_bits(Path(folder) / tran.BIT_FILE)
         wave = tran.read_waveform(path, ("v(out)", "v(vdd)", "v(xdut.hold)"))
         time, out, hold = wave["time"], wave["v(out)"], wave["v(xdut.hold)"]
         start, end = (number - 1) * bit, number * bit
@@ -257,19 +258,20 @@ def report(summaries, judged, comparisons, breakdowns, name, samples, seed):
         f"{samples} mismatch samples of seeds {first} to {last} (signoff sim --samples {samples} --seed "
         f"{seed}). Mismatch is drawn for every device of the demodulator, not for the I1 mirror alone. "
         f"Every run is held to {hold.limit.row} (hold_us at least {hold.limit.bound:g} us) and to no "
-        f"extra transition. Result: {'every run holds' if held else 'a run fails'}, and the spread of "
+        f"extra or missing transition. Result: {'every run holds' if held else 'a run fails'}, and the spread of "
         f"the fall {'agrees' if agreed else 'does not agree'} with the hand estimate.", "",
         ".. list-table::", "   :header-rows: 1", "",
         "   * - Corner", "     - Nominal hold_us", "     - Least hold_us", "     - Its seed",
         "     - fall_latency_us, mean", "     - sigma", "     - hold_us_bit2, mean", "     - sigma",
-        "     - Most extra transitions"]
+        "     - Most extra transitions", "     - Most missing transitions"]
     for summary in summaries:
         extra = max(run.value("extra_transitions") for run in summary.samples)
+        missing = max(run.value("missing_transitions") for run in summary.samples)
         lines += [f"   * - {summary.corner.name}", f"     - {summary.nominal.value('hold_us'):g}",
                   f"     - {summary.least.value('hold_us'):g}", f"     - {summary.least.seed}",
                   f"     - {summary.fall.mean:.2f}", f"     - {summary.fall.sigma:.2f}",
                   f"     - {summary.zero_hold.mean:.2f}", f"     - {summary.zero_hold.sigma:.2f}",
-                  f"     - {extra:g}"]
+                  f"     - {extra:g}", f"     - {missing:g}"]
     lines += ["", f"The least hold is {hold.value:g} us at {hold.worst.label()}, "
               f"{hold.limit.margin(hold.value):g} us above the limit. "
               f"{failures}. {shortest}", "",
@@ -314,7 +316,7 @@ def run_study(samples, seed, cores, name, report_path):
     locked = runs.corners()
     chosen = slow_fall(locked)
     names = [corner.name for corner in chosen]
-    bounds = [runs.limit("bit_hold"), EXTRA]
+    bounds = [runs.limit("bit_hold"), EXTRA, MISSING]
     if samples < SAMPLES:
         raise StudyError(f"{samples} samples, where the review asks for {SAMPLES} or more")
     ranges = band(samples)

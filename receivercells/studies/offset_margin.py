@@ -32,8 +32,8 @@ LOW_CYCLES = 20
 TROUGH = 0.75
 
 # figure of each run in the table, by bench
-COLUMNS = (("tran", "hold_us"), ("tran", "extra_transitions"), ("ripple", "hold_us"), ("ripple", "bit_errors"),
-           ("ripple", "extra_transitions"))
+COLUMNS = (("tran", "hold_us"), ("tran", "extra_transitions"), ("tran", "missing_transitions"), ("ripple", "hold_us"),
+           ("ripple", "bit_errors"), ("ripple", "extra_transitions"), ("ripple", "missing_transitions"))
 
 BITS = ("hold_us_bit1", "hold_us_bit2", "hold_us_bit3")
 
@@ -169,7 +169,9 @@ def bounds(path=runs.LIMITS):
     extra = rows["ripple_extra_transitions"]
     return [rows["bit_hold"],
             Limit(f"bound of {extra.row}", "tran", "extra_transitions", extra.bound, extra.sense, True),
-            rows["ripple_bit_errors"], extra]
+            Limit("changes of the pattern", "tran", "missing_transitions", 0.0, "max", True),
+            rows["ripple_bit_errors"], extra,
+            Limit("changes of the pattern", "ripple", "missing_transitions", 0.0, "max", True)]
 
 
 # the runs
@@ -227,8 +229,8 @@ def gather(out, bench, group, figures):
 
 def simulate(groups, out, cores=None):
     found = {bench: {} for bench in BENCHES}
-    needs = {"tran": ("hold_us", "extra_transitions", "rise_latency_us", *BITS),
-             "ripple": ("hold_us", "bit_errors", "extra_transitions")}
+    needs = {"tran": ("hold_us", "extra_transitions", "missing_transitions", "rise_latency_us", *BITS),
+             "ripple": ("hold_us", "bit_errors", "extra_transitions", "missing_transitions")}
     for group in groups:
         folder = out / group.name
         shutil.rmtree(folder, ignore_errors=True)

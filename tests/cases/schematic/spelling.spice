@@ -12,7 +12,7 @@ Xm2 out inn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.05 l=8.0 ad='int((nf+1)/2) 
 
 .subckt ask_demodulator vdd vss ask ref ibias out
 x1 vdd vss ask ref ibias cmp Comparator
-XC hold vss sky130_fd_pr__cap_mim_m3_1 W=28.705 L=28.705 MF=6 m=6
+XC hold vss sky130_fd_pr__cap_mim_m3_1 W=28.705 L=28.705 MULT=6 m=6
 XMS hold cmp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.8 nf=1 mult=2 m=2
 xmb_p out hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L = 0.5 W = 1 m = 1
 .ends

@@ -20,11 +20,12 @@ Other targets:
 | `make gmid` | gm/ID tables of both thick-oxide devices at every corner and temperature, into build/gmid |
 | `make sizes` | sizes the demodulator from the tables into design/ask_demodulator_sizes.toml and prints its design budget |
 | `make netlist` | netlists schematic/ask_demodulator.sch and schematic/comparator.sch with xschem into build/netlist/ask_demodulator.spice and build/netlist/comparator.spice |
-| `make crossings` | runs the tran and ripple benches at the crossings of the operating ranges, outside CI, into doc/reports/crossings.rst |
+| `make crossings` | runs the tran and ripple benches at the crossings of the operating ranges, and at eight phases of the carrier at the ff 2.0 V corners and at ss_0C_2v0, ss_85C_2v0, ss_0C_2v8 and sf_0C_2v0, outside CI, into doc/reports/crossings.rst |
 | `make mc RUNS=200 SEED=n` | runs the offset bench over RUNS mismatch samples of seed n at the offset row's corners, into doc/reports/mc.rst and design/offset_sigma.toml |
 | `make offset-margin` | runs tran and ripple with vthr moved by three sigma of the last `make mc`, into doc/reports/offset_margin.rst |
 | `make i1-mismatch` | runs tran with mismatch at the corners of the slowest fall, into doc/reports/i1_mismatch.rst |
 | `make prbs` | runs a 32-bit pseudo-random pattern, into doc/reports/prbs.rst |
+| `make weak-mirror` | measures the current of I1 cut as the planted fault weak_discharge_mirror cuts it against the full I1 at every locked corner, into doc/reports/weak_mirror.rst |
 | `make figures RUN="..."` | writes the table of every row at every corner from the last sign-off of the demodulator into doc/generated/corners.inc |
 | `make ring-check` | proves the guard ring of every ring cell and of the comparator closed, contacted and tied to its supply and no other port (RC extraction cannot see an open ring) |
 | `make pictures` | renders every cell with KLayout into doc/pictures, whose PNGs are committed |
