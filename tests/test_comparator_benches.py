@@ -4,11 +4,11 @@ import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
 import pytest
 
 from receivercells.checks.sizes import KIT_MODELS, Garbled, close, spice_number, split_parameters, statements, tokens
 from receivercells.gmid import sizing
+from receivercells.measure.tran import read_waveform
 from tests.benches import ROOT, build_netlist, corner_header, figures, run_deck
 from tests.test_psrr_bench import amplitude
 
@@ -231,8 +231,8 @@ def psrr(tmp_path_factory, netlist):
     swings = {}
     for name, future in transients.items():
         future.result()
-        data = np.loadtxt(folder / name / "psrr_tran.txt", skiprows=1)
-        swings[name] = amplitude(data[:, 0], data[:, 1])
+        wave = read_waveform(folder / name / "psrr_tran.txt", ("v(out)",))
+        swings[name] = amplitude(wave["time"], wave["v(out)"])
     return bench.result(), figures(points.result()), swings
 
 

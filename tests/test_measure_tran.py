@@ -5,8 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from receivercells.measure.tran import (WaveformError, bit_figures, main, pattern_changes, read_waveform,
-                                        transitions)
+from receivercells.measure.tran import WaveformError, bit_figures, crossings, main, read_waveform, transitions
 from tests.benches import FIXED_POINT as FIGURE, assert_fails, call_script, fixed_point_figures as figures, gate_corners, \
     run_script, write_bits as write_bits_file
 
@@ -379,12 +378,6 @@ def test_uneven_steps_are_weighted():
 
 # counting
 
-@pytest.mark.parametrize("pattern, changes", [("101", 3), ("0", 0), ("1", 1), ("111", 1), ("0110", 2),
-                                              ("10" * 16, 32)])
-def test_pattern_changes(pattern, changes):
-    assert pattern_changes(pattern) == changes
-
-
 @pytest.mark.parametrize("values, count", [
     ([0, 2, 0], 2),
     ([0, 1, 1, 0], 0),
@@ -395,6 +388,16 @@ def test_pattern_changes(pattern, changes):
 ])
 def test_transitions(values, count):
     assert transitions(np.array(values, dtype=float), 1.0) == count
+
+
+def test_crossings_sit_where_the_old_side_is_left():
+    """A sample exactly at the level keeps the state before it, so the rise is placed at 2 s, not 3 s."""
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    values = np.array([0.0, 0.5, 1.0, 1.0, 2.0, 0.0])
+    moments, senses = crossings(time, values, 1.0)
+    assert list(moments) == pytest.approx([2.0, 4.5])
+    assert list(senses) == [1, -1]
+    assert transitions(values, 1.0) == len(moments)
 
 
 # format

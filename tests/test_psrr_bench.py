@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from receivercells.gmid import sizing
+from receivercells.measure.tran import read_waveform
 from tests.benches import ROOT, build_netlist, corner_header, figures, run_deck
 
 DECK = ROOT / "tests/cases/psrr/tran.sp"
@@ -49,8 +50,8 @@ def runs(tmp_path_factory, netlist):
     swings = {}
     for name, supply, signal in (("supply", SUPPLY_SINE, 0.0), ("input", 0.0, INPUT_SINE)):
         run_deck(folder, DECK, corner_header(CORNER, netlist, [("supply_sine", supply), ("input_sine", signal)]), name)
-        data = np.loadtxt(folder / "psrr_tran.txt", skiprows=1)
-        swings[name] = amplitude(data[:, 0], data[:, 1])
+        wave = read_waveform(folder / "psrr_tran.txt", ("v(xdut.cmp)",))
+        swings[name] = amplitude(wave["time"], wave["v(xdut.cmp)"])
     return ac, swings
 
 

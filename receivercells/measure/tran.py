@@ -201,17 +201,22 @@ def mean(time, value):
     return area / (time[-1] - time[0])
 
 
-def crossings(time, value, level):
-    """Moments at which a waveform crosses the level, and their senses (1 rising, -1 falling).
+def held_states(value, level):
+    """Side of the level (1 above, -1 below) at each sample, and the last sample that was off the level.
 
-    A sample exactly at the level keeps the state before it, and a first sample exactly at the
-    level counts as below, as in transitions.
+    A sample exactly at the level keeps the state before it, and a first sample exactly at the level
+    counts as below, as the pattern does.
     """
     state = np.sign(value - level)
     if state[0] == 0:
         state[0] = -1
     known = np.maximum.accumulate(np.where(state != 0, np.arange(len(state)), 0))
-    held = state[known]
+    return state[known], known
+
+
+def crossings(time, value, level):
+    """Moments at which a waveform crosses the level, and their senses (1 rising, -1 falling)."""
+    held, known = held_states(value, level)
     change = np.flatnonzero(held[1:] != held[:-1]) + 1
 
     # each crossing lies on the segment that leaves the last sample on the old side
@@ -220,22 +225,9 @@ def crossings(time, value, level):
 
 
 def transitions(value, level):
-    """Crossings of the level over a whole waveform.
-
-    A sample exactly at the level keeps the state before it. A first sample exactly at the level
-    counts as below, as the pattern does.
-    """
-    state = np.sign(value - level)
-    if state[0] == 0:
-        state[0] = -1
-    known = np.maximum.accumulate(np.where(state != 0, np.arange(len(state)), 0))
-    state = state[known]
-    return int(np.count_nonzero(state[1:] != state[:-1]))
-
-
-def pattern_changes(pattern):
-    levels = [0, *(int(level) for level in pattern)]
-    return sum(before != after for before, after in zip(levels, levels[1:]))
+    """Number of crossings of the level over a whole waveform."""
+    held, _ = held_states(value, level)
+    return int(np.count_nonzero(held[1:] != held[:-1]))
 
 
 def read_pattern(time, gate, bit, count):
@@ -292,15 +284,17 @@ def bit_transitions(time, value, level, pattern, bit):
 
 # figures
 
-def bit_figures(time, out, current, vdd, bit, pattern):
+def bit_figures(time, out, current, vdd, bit, pattern, changes=None):
     """Hold, mean supply current and latency of every bit, in s and A.
 
     The supply current is -i(vsupply). The latency of a bit that changes level is the time to the
     output's crossing of vdd/2 in its sense inside the bit; that of a bit that keeps its level is the
     time to the first instant past vdd/2. Either is None when it does not happen inside the bit.
+    changes holds the latencies of bit_transitions where they are already known.
     """
     check_span(time, len(pattern) * bit)
-    _, _, changes = bit_transitions(time, out, vdd / 2, pattern, bit)
+    if changes is None:
+        _, _, changes = bit_transitions(time, out, vdd / 2, pattern, bit)
 
     bits = []
     for index, level in enumerate(int(level) for level in pattern):
@@ -316,7 +310,9 @@ def bit_figures(time, out, current, vdd, bit, pattern):
 
 def figures(time, out, current, vdd, bit, pattern):
     """Figures of a run by name, in us and uA, and the notes for stderr."""
-    bits = bit_figures(time, out, current, vdd, bit, pattern)
+    check_span(time, len(pattern) * bit)
+    extra, missing, changes = bit_transitions(time, out, vdd / 2, pattern, bit)
+    bits = bit_figures(time, out, current, vdd, bit, pattern, changes)
     notes = []
     values = {}
 
@@ -342,7 +338,6 @@ def figures(time, out, current, vdd, bit, pattern):
         if latencies:
             values[name] = 1e6 * max(latencies)
 
-    extra, missing, _ = bit_transitions(time, out, vdd / 2, pattern, bit)
     values["extra_transitions"] = extra
     values["missing_transitions"] = missing
     return values, notes
