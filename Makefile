@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CONFIGS := $(filter signoff/primitives.toml,$(CONFIGS)) $(filter-out signoff/primitives.toml,$(CONFIGS))
 
-.PHONY: all venv build netlist pictures gmid sizes crossings mc offset-margin i1-mismatch prbs weak-mirror figures pytest ring-check ring-check-built signoff signoff-configs test pending clean
+.PHONY: all venv build netlist pictures gmid sizes crossings mc offset-margin i1-mismatch prbs weak-mirror rc schematic-run figures pytest ring-check ring-check-built signoff signoff-configs test pending clean
 
 all: build
 
@@ -75,6 +75,7 @@ sizes: gmid
 
 # tran and ripple at the crossings of the operating ranges, outside ci, into doc/reports/crossings.rst
 crossings: venv netlist
+	$(STUDY_LAYOUT)
 	$(PYTHON) -m receivercells.studies.crossings $(STUDY_CORES)
 
 # studies outside ci, each into its report in doc/reports; CORES=n shares the machine
@@ -82,12 +83,16 @@ RUNS ?= 200
 SEED ?= 1
 STUDY_CORES = $(if $(CORES),--cores $(CORES))
 
+# crossings, offset-margin and prbs simulate the demodulator extracted from its layout
+STUDY_LAYOUT = $(PYTHON) -m receivercells.build ask_demodulator comparator
+
 # offset over more samples, a draw of its own for each seed
 mc: venv netlist
 	$(PYTHON) -m receivercells.studies.mc --runs $(RUNS) --seed $(SEED) $(STUDY_CORES)
 
 # tran and ripple with vthr moved by three sigma of the last make mc
 offset-margin: venv netlist
+	$(STUDY_LAYOUT)
 	$(PYTHON) -m receivercells.studies.offset_margin $(STUDY_CORES)
 
 # tran with mismatch at the corners of the slowest fall
@@ -96,16 +101,48 @@ i1-mismatch: venv netlist
 
 # a 32-bit pseudo-random pattern
 prbs: venv netlist
+	$(STUDY_LAYOUT)
 	$(PYTHON) -m receivercells.studies.prbs $(STUDY_CORES)
 
 # I1 at the finger width of the weak_discharge_mirror fault, over its own, at the locked corners
 weak-mirror: venv netlist
 	$(PYTHON) -m receivercells.studies.weak_mirror $(STUDY_CORES)
 
-# tables of every row at every corner from the last signoff run of the demodulator
+# every bench on the RC extraction of the signal nets at every locked corner, and tran over one
+# bit on signoff's own RC extraction, supplies included, against the same bit with "c"; the
+# outputs go to build/rc, and the figures are written into doc/ask_demodulator.rst by hand
+RC_CORNERS = tt_0C_2v0,ss_85C_2v0
+RC_SIM = signoff sim $(if $(CORES),-j $(CORES))
+rc: venv netlist
+	$(STUDY_LAYOUT)
+	@rm -rf build/rc && mkdir -p build/rc
+	cd build/rc && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/extraction/ask_demodulator_rc.tcl > extract.log 2>&1
+	@tail -n 1 build/rc/extract.log | grep -qx 'RC EXTRACTED' || { tail -n 5 build/rc/extract.log >&2; exit 1; }
+	@head -n 3 build/rc/ask_demodulator.spice | grep -qx '.subckt ask_demodulator vdd vss ask ref ibias out' || \
+		{ echo "rc: build/rc/ask_demodulator.spice lacks the subcircuit ask_demodulator with the schematic's ports" >&2; exit 1; }
+	@for config in rc_full ask_demodulator; do \
+		path=signoff/studies/$$config.toml; [ -f $$path ] || path=signoff/$$config.toml; \
+		echo "signoff sim $$path tran --corner $(RC_CORNERS) --at bits=1"; \
+		$(RC_SIM) $$path tran --corner $(RC_CORNERS) --at bits=1 > build/rc/bit_$$config.txt 2>&1 || \
+			{ tail -n 5 build/rc/bit_$$config.txt >&2; exit 1; }; \
+	done
+	@echo "signoff sim signoff/studies/rc_signal.toml tran ripple offset psrr"
+	@$(RC_SIM) signoff/studies/rc_signal.toml tran ripple offset psrr > build/rc/signal.txt 2>&1 || \
+		{ tail -n 5 build/rc/signal.txt >&2; exit 1; }
+	@grep -h '^row\|^tran\|^ripple\|^offset\|^psrr' build/rc/*.txt
+
+# every bench of the demodulator's configuration on the schematic, for the table beside the extracted figures
+schematic-run: venv netlist
+	signoff sim signoff/ask_demodulator.toml tran ripple offset psrr comparator_offset comparator_psrr \
+		--schematic $(if $(CORES),-j $(CORES)) --out build/schematic_run
+
+# tables of every row at every corner from the last signoff run of the demodulator, and with
+# SCHEMATIC_RUN the worst figures of make schematic-run beside them
 figures: venv
 	@test -n "$(RUN)" || { echo 'figures: name the signoff run, as in RUN="signoff run signoff/ask_demodulator.toml, 2026-12-23"' >&2; exit 1; }
-	$(PYTHON) -m receivercells.figures --run "$(RUN)"
+	$(PYTHON) -m receivercells.figures --run "$(RUN)" \
+		$(if $(SCHEMATIC_RUN),--schematic-values build/schematic_run/spec/values.csv --schematic-run "$(SCHEMATIC_RUN)")
 
 # unit tests; the budget and sizing tests read the tables of make gmid
 pytest: venv
@@ -118,14 +155,17 @@ pytest: venv
 ring-check: build
 	$(MAKE) --no-print-directory ring-check-built
 
-# the comparator's p-tap ring is checked even when a ring cell fails, and the target fails
-# when either check does
+# every check runs even when one fails, and the target fails when any does. Inside the
+# demodulator only the gates in the comparator's box are judged, because its other devices
+# have body strips and no ring
 ring-check-built:
 	@status=0; \
 	echo "$(PYTHON) -m receivercells.checks.guard_ring build/gds/ring_*.gds"; \
 	$(PYTHON) -m receivercells.checks.guard_ring build/gds/ring_*.gds || status=1; \
 	echo "$(PYTHON) -m receivercells.checks.guard_ring --kind ptap --supply vss build/gds/comparator.gds"; \
 	$(PYTHON) -m receivercells.checks.guard_ring --kind ptap --supply vss build/gds/comparator.gds || status=1; \
+	echo "$(PYTHON) -m receivercells.checks.guard_ring --kind ptap --supply vss --within build/gds/comparator.gds build/gds/ask_demodulator.gds"; \
+	$(PYTHON) -m receivercells.checks.guard_ring --kind ptap --supply vss --within build/gds/comparator.gds build/gds/ask_demodulator.gds || status=1; \
 	exit $$status
 
 # sign-off

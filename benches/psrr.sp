@@ -3,6 +3,8 @@ ask demodulator comparator psrr testbench
 * a servo through a filter with a time constant of 1e9 s moves ask so that the comparator
 * output sits at vdd/2, and is open at every test frequency; its references are sources of
 * their own, so the supply's ac reaches the comparator through the cell alone
+* klu is several times faster than sparse 1.3 on the extracted netlist
+.option klu
 vsupply vdd 0 {vdd} ac 0
 iref vdd ibias {ibias}
 vhalf half 0 {vdd/2}
@@ -13,6 +15,9 @@ eservo servo half filter half 1
 vdiff ask servo 0 ac 0
 xdut vdd 0 ask ref ibias out ask_demodulator
 cload out 0 50p
+
+* the trip point as the starting guess, without which the operating point leans on source stepping
+.nodeset v(ask)={vdd/2} v(xdut.cmp)={vdd/2}
 
 .control
 op

@@ -9,9 +9,9 @@ carrier is present the comparator output pulses low near each carrier peak,
 and the PMOS switch M adds a charge step to the hold capacitor C on every
 pulse. The discharge current I1 removes charge from C at all times. The hold
 node drives inverter A, a current-starved Schmitt inverter, and inverter B
-drives the pin with its 50 pF load. The block exists as a schematic. Its
-comparator is laid out and signed off as a cell of its own, and the rest of
-the layout is not drawn yet.
+drives the pin with its 50 pF load. The block exists as a schematic and as a
+layout of the whole cell, which signoff judges on its extracted netlist. Its
+comparator is also laid out and signed off as a cell of its own.
 
 Ports
 -----
@@ -314,9 +314,10 @@ load to entry ms of the sizes file.
 The configuration holds the comparator to rows of its own with the
 specification's limits: comparator_offset_sigma (at most 4 mV over 40 samples
 at tt_0C_2v0 and tt_85C_2v8), comparator_psrr_27k (at least 40 dB) and the
-stretch row comparator_psrr_1meg (at least 40 dB). The demodulator's rows
-offset_sigma and psrr_27k stay on the demodulator's schematic until its layout
-carries them. The extracted figures below are from run "signoff run
+stretch row comparator_psrr_1meg (at least 40 dB). The comparator's rows are
+judged on its own extraction with wire resistance, and the demodulator's rows
+offset_sigma and psrr_27k on the whole cell's (see Sign-off of the
+demodulator). The extracted figures below are from run "signoff run
 signoff/ask_demodulator.toml, 2026-12-23", and the schematic figures from the
 same decks on the comparator's schematic (``signoff sim
 signoff/ask_demodulator.toml BENCH --schematic``, 2026-12-23).
@@ -458,6 +459,129 @@ Both were caught in run "signoff run signoff/ask_demodulator.toml,
 2026-12-23". tests/test_comparator.py also builds both faulted copies and
 holds the ring check's failure and the one missing wire.
 
+Demodulator layout
+------------------
+
+.. image:: pictures/ask_demodulator.png
+   :alt: layout of the demodulator
+
+receivercells/cells/ask_demodulator.py draws the whole demodulator with the
+sizes of design/ask_demodulator_sizes.toml, and ``make`` writes it to
+build/gds/ask_demodulator.gds. The comparator is drawn by its own generator
+(see Comparator layout) and copied in whole at the top, with its ring. The
+hold capacitor C is drawn by the capacitor generator as the sizes file gives
+it (six units of 28.705 um by 28.705 um in two rows of three) and lies over
+the comparator, centred on it, on met3 and met4, which the comparator does not
+use. Under the comparator lie two rows of unit devices with a channel of met2
+tracks between them: the NMOS row hangs from the vss rail, a met1 strip over
+the devices' upper body strips, and the PMOS row stands on the vdd rail, a
+met1 strip over their lower body strips. Each row has one thick-oxide marker
+over all of its devices, and the PMOS row one n-well. The generator refuses a
+sizes file whose C is not the array that the capacitor generator plans for its
+value, or that gives a device of one kind to the other kind's row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Row
+     - Devices, left to right, each as one unit of two fingers
+   * - NMOS
+     - mb_n (inverter B), ma_n3, ma_n2, ma_n1 (inverter A), ma_sink (its
+       starved sink), ma_feed (feed of the PMOS diode) and mi1 (I1)
+   * - PMOS
+     - ms (switch M), ma_diode, ma_source (starved source of inverter A),
+       ma_p1, ma_p2, ma_p3 (inverter A) and mb_p (inverter B)
+
+Each terminal leaves its device on met2 to the left, into a met1 spine in the
+gap left of the device, and the spine runs down (NMOS) or up (PMOS) to the
+track of its net in the channel. A device's drain spine is the nearest to it.
+A source that the schematic ties to the body is joined to the body strip at the
+device's right instead. The PMOS devices are moved right, in steps of 0.1 um,
+until none of their spines comes within 0.5 um, along the channel, of an NMOS
+spine at the same x. The channel holds twelve met2 tracks, top to bottom hold,
+cmp, ibias, pbias, sn, xn, a, xp, sp, vss, vdd and out, 0.7 um apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Net
+     - Route
+   * - hold
+     - from the lower met4 bus of C's top plate down on met4, via3 to met3,
+       and via2 onto the hold track, which the drain of ms, the gates of
+       inverter A and the drain of mi1 reach by their spines
+   * - cmp
+     - from the comparator's out label down on met2 to a via2, down on met3
+       past the NMOS row, and via2 onto the cmp track, to the gate of ms
+   * - ibias
+     - from the comparator's ibias wire right on met2 to the cell's side, and
+       from a via2 past the comparator down on met3 onto the ibias track, to
+       the gates of ma_sink, ma_feed and mi1
+   * - vss
+     - the NMOS rail, joined to the comparator's ring by four met1 straps
+       spread along the rail; C's bottom plate leaves its met3 tab down to a
+       via2 just above the rail and drops onto it; the vss track carries
+       ma_p3's drain to a spare spine on the rail
+   * - vdd
+     - the PMOS rail, and the comparator's supply wire out left on met2 and
+       down on met1 to the rail; the vdd track carries ma_n3's drain to that
+       drop
+   * - ask, ref
+     - the comparator's input wires continued straight out to the cell's left
+       (ask) and right (ref) sides on met2
+   * - out
+     - the drains of mb_n and mb_p on the out track, which runs out to the
+       cell's right side
+
+Every port is labelled 0.1 um inside the end of its wire: ask, ref, ibias and
+out on met2 at the cell's sides, vdd and vss on met1 at the left ends of their
+rails. The inner nets hold and cmp are labelled too, on their met2, so that
+the benches can probe them by name in the extracted netlist.
+``make ring-check`` proves the comparator's ring closed, contacted and tied to
+vss alone in the whole cell as well. The cell is 226.25 um by 94.12 um,
+21295 um2 (figure ask_demodulator.area_um2 of run "signoff run
+signoff/ask_demodulator.toml, 2026-12-23"), against the specification's limit
+of 40000 um2. The design budget of 20000 um2 is exceeded by 1295 um2, because
+the comparator alone takes 13579 um2 and the NMOS and PMOS rows must lie
+beside it, since C covers it.
+
+Sign-off of the demodulator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/ask_demodulator.toml takes build/gds/ask_demodulator.gds as the
+library's layout and build/netlist/ask_demodulator.spice as its schematic,
+with parasitics "c". In run "signoff run signoff/ask_demodulator.toml on the
+layout, 2026-12-23" the cell passed drc (the kit's KLayout deck and Magic's
+full rules), lvs (23 devices and 6 ports match, with the comparator's devices
+compared inside the whole cell, not as a black box) and pex (1566 fF of
+wiring). The rows and their figures are under Figures after extraction.
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+The whole cell is signed off with parasitics "c", and its signoff/pending row
+``receivercells:parasitics:ask_demodulator`` stands open with a reason that
+starts with "tool:". signoff's extraction with "rc" keeps every tile of
+every net, the supply meshes included: 41313 resistors in the netlist that
+the benches read, of which Magic's own netlist put 34728 on vss and 9880 on
+vdd. On that netlist one bit of tran took 824 s at tt_0C_2v0 and 800 s at
+ss_85C_2v0, against 2.7 s and 2.5 s with "c" (``make rc``, two runs at a time
+on an eight-core machine in use), about 300 times as long, and one ripple run
+reached 7 us in 499 s. A ripple run takes about two minutes with "c", so the
+twelve ripple runs alone would take days, far beyond the 60 minutes of CI on
+two cores.
+
+``make rc`` stands in. extraction/ask_demodulator_rc.tcl has Magic extract
+the cell with the wire resistance of every net but vdd and vss (4933
+resistors), which carry a few microamperes and are driven by ideal sources
+in every bench, and signoff/studies/rc_signal.toml runs every bench of the
+demodulator on that netlist at every locked corner, through signoff's
+``extracted`` key. It then runs one
+bit of tran on signoff's own "rc" netlist, supplies included, and the same
+bit with "c", at tt_0C_2v0 and at ss_85C_2v0, the corner of the slowest rise.
+
 Testbenches
 -----------
 
@@ -561,15 +685,26 @@ The script refuses a run whose supply does not carry the bench's ripple
 Offset
 ~~~~~~
 
-benches/offset.sp holds ref at vdd/2 and sweeps ask in DC from 20 mV below to
-20 mV above it in steps of 0.1 mV. offset_mv is the step at which the
-comparator output crosses vdd/2, interpolated between steps by ngspice's
-meas. A positive offset means that ask must rise above ref to trip the
-comparator, which acts as a larger vthr. The comparator has no hysteresis, so
-a DC sweep is safe here, unlike on inverter A. signoff runs the bench over 40
-mismatch samples at tt_0C_2v0 and tt_85C_2v8 for row offset_sigma. A sweep
-that never crosses vdd/2 (an offset beyond 20 mV) fails its meas and voids
-the run, which signoff counts as a failure.
+benches/offset.sp finds the comparator's trip point with a servo and one
+operating point. ref is held at vdd/2, and an ideal amplifier of gain 1 adds
+to vdd/2 the difference between cmp, filtered through 1 GOhm and 1 F, and
+vdd/2, and drives ask with it, so ask settles where cmp sits at vdd/2. A
+nodeset at vdd/2 on ask and cmp is the starting guess. offset_mv is
+1000 (v(ask) - v(ref)) at that point. A positive offset means that ask must
+rise above ref to trip the comparator, which acts as a larger vthr. The deck
+selects ngspice's KLU solver. signoff runs the bench over 40 mismatch samples
+at tt_0C_2v0 and tt_85C_2v8 for row offset_sigma.
+
+The bench was a DC sweep of ask through ref in steps of 0.1 mV until the
+layout was drawn. On the extracted netlist of the whole cell the sweep needed
+gmin stepping at most points, because the feedback of inverter A holds the
+cell bistable, and 6 of the 80 runs of a sign-off timed out. The servo took
+1.6 s a run there. The sweep stays in tests/cases/offset/sweep.sp, and
+tests/test_offset_bench.py holds the servo to it and to a slow ramp of ask on
+the schematic at tt_0C_2v0: on sample 2, −2.6627 mV (servo) against
+−2.6521 mV (sweep, which repeats the −2.652154 mV of that sample in the
+schematic run of the sweep) and −2.6714 mV (ramp), within 0.1 mV, which a
+factor of 2 or a swapped sign would leave by more than 1.3 mV.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -581,27 +716,46 @@ open at every test frequency. ref, the servo's own reference and the ibias
 source do not move with the vdd source. Two AC runs put the stimulus on a
 source in series with ask, and two more on the vdd source, and the deck
 prints the gains at cmp and their difference in dB as psrr_27k_db and
-psrr_1meg_db.
+psrr_1meg_db. The deck selects ngspice's KLU solver, as the offset bench does.
 
-Figures on the schematic
+Figures after extraction
 ------------------------
 
-signoff runs every bench on the schematic at every locked corner, and the
-offset bench over 40 mismatch samples at each of its two corners. The tables
-are written by ``make figures`` from the values of that run. One tran run
-took 2.2 s and one ripple run 15.8 s on one thread (ss_0C_2v8 and ss_0C_2v0),
-against the shares of 30 s and 75 s that the plan gives them after
-extraction.
+signoff extracts the whole cell from build/gds/ask_demodulator.gds with
+parasitics "c" (the capacitance of every wire, without its resistance; see
+Wire resistance under Demodulator layout), and runs every bench on that netlist at every locked
+corner, and the offset bench over 40 mismatch samples at each of its two
+corners. The tables are written by ``make figures`` from the values of run
+"signoff run signoff/ask_demodulator.toml on the layout, 2026-12-23". The last of them sets each row's worst figure beside its worst on the
+schematic, from run "signoff sim signoff/ask_demodulator.toml tran ripple
+offset psrr comparator_offset comparator_psrr --schematic, 2026-12-23", which
+``make schematic-run`` repeats. The comparator's rows are on the comparator's
+own extraction with wire resistance (see Sign-off of the comparator).
 
 .. include:: generated/corners.inc
 
-The shortest hold is that of the 0 bit at the slow corner with 2.8 V, where
-the hold node falls from vdd to the lower threshold of inverter A with the
-least I1 and the largest C. The ripple bench held every corner's shortest bit
-within 0.7 us of the tran bench (its hold_us is printed by the post script
-and is not a row), and gave no bit error or extra transition at any corner.
-The PSRR at 27 kHz is smallest at ss 85 C 2.0 V, where the differential gain
-at 27 kHz is lowest (81.0 dB) and the supply gain highest (5.1 dB).
+Every row is met after extraction at every corner. The shortest hold is that
+of the 0 bit at the slow corner with 2.8 V, where the hold node falls from
+vdd to the lower threshold of inverter A with the least I1 and the largest C.
+The layout adds 111 fF of wiring to the 10 pF of hold, 80 fF of it to vss, so
+the fall is slower and the hold 7.8 us shorter than on the schematic
+(1142.6 us against 1150.4 us at ss_0C_2v8). The ripple bench held every
+corner's shortest bit within 0.4 us of the tran bench (its hold_us is printed
+by the post script and is not a row), and gave no bit error, extra or missing
+transition at any corner. The offset sigma differs from the schematic's by
+less than the spread of 40 samples: the extracted netlist draws the mismatch
+of each finger on its own, so the same seed gives other parts (see Sign-off
+of the comparator). The PSRR at 27 kHz is smallest at ss 85 C 2.0 V, where
+the differential gain at 27 kHz is 78.9 dB (81.0 dB on the schematic) and the
+supply gain 8.9 dB (5.1 dB), 6.0 dB less than on the schematic and near the
+70.8 dB of the comparator's own layout at that corner. The stretch row
+detect_latency is 2.3 us slower there (55.754 us against 53.502 us).
+
+In the same run one tran run took 8.5 s to 14.7 s, one ripple run 111 s to
+123 s, one psrr run 1.1 s to 1.6 s and one offset sample 0.3 s to 0.6 s on
+the extracted netlist, with eight runs at a time on eight cores (from the
+times of each run's files). Row 14 of the design review holds these times
+against the budget of the plan and against CI on two cores.
 
 The stretch row detect_latency is judged with the carrier starting at phase
 0. The carrier's phase at the first bit edge moves the first comparison
@@ -657,26 +811,40 @@ Planted fault
 
 tests/faults/weak_discharge_mirror.patch leaves a tenth of the width of I1
 (each of its two fingers 0.505 um instead of 5.05 um) in the sizes file and in
-the schematic, and ``make netlist`` rebuilds the netlist of the copy. With the
-kit's narrow-width terms the cut I1 carries 0.0808 to 0.1295 of the full
-width's current (see Weak discharge mirror under Studies). The
-``[[fault]]`` weak_discharge_mirror in signoff/ask_demodulator.toml was caught
-by spec:bit_hold in the same run, with the shortest hold under 1000 us at all
-twelve corners (0 us at six of them, 650.6 us at most, at ff_0C_2v0). The fall
-latency rose to between 813 us and the whole bit, and the post script gave a
-0 bit that never reaches its level a hold of 0 instead of voiding the run. At
-the six corners where the output never falls below vdd/2, the fall and the
-rise of bit 3 that follows it are both missing (missing_transitions = 2), and
-both latencies read the whole bit. Where the fall does come, the rise got
-slightly faster (16.96 us against 17.44 us at ff_0C_2v0), because less
-charge leaves C in each carrier cycle. These figures are from run "signoff
-run signoff/ask_demodulator.toml, 2026-12-23".
+the schematic. The fault's build runs ``make netlist`` and draws the
+demodulator again from the cut sizes file, so the layout carries the narrow
+I1 too and signoff judges the fault on the extracted netlist. With the kit's
+narrow-width terms the cut I1 carries 0.0808 to 0.1295 of the full width's
+current (see Weak discharge mirror under Studies). The ``[[fault]]``
+weak_discharge_mirror in signoff/ask_demodulator.toml was caught by
+spec:bit_hold in run "signoff run signoff/ask_demodulator.toml on the layout,
+2026-12-23", with the shortest hold under 1000 us at all twelve corners (0 us
+at six of them, 635.8 us at most, at ff_0C_2v0). The fall latency rose to
+between 828 us and the whole bit, and the post script gave a 0 bit that
+never reaches its level a hold of 0 instead of voiding the run. At the six
+corners where the output never falls below vdd/2, the fall and the rise of
+bit 3 that follows it are both missing (missing_transitions = 2), and both
+latencies read the whole bit. Where the fall does come, the rise got slightly
+faster (18.47 us against 18.73 us at ff_0C_2v0), because less charge leaves C
+in each carrier cycle.
+
+The comparator's faults open_tail_source and cut_comparator_ring are planted
+in the whole cell as well: their build draws both the comparator and the
+demodulator again. In the same run open_tail_source was caught by
+lvs:ask_demodulator (18 nets in the layout against 17 in the schematic, the
+schematic's tail unmatched), and cut_comparator_ring by ``make
+ring-check-built``, whose checks of the comparator's ring, alone and inside
+the demodulator, both printed "no closed tap loop encloses", so that make
+exited with 2.
 
 Studies
 -------
 
-The studies run outside CI through ``signoff sim`` on the schematic, each
-into its report in doc/reports, and each report names its run and seeds.
+The studies run outside CI through ``signoff sim``, each into its report in
+doc/reports, and each report names its run and seeds. ``make crossings``,
+``make offset-margin`` and ``make prbs`` simulate the netlist that signoff
+extracts from the layout with parasitics "c", as the sign-off does, and
+``make mc``, ``make i1-mismatch`` and ``make weak-mirror`` the schematic.
 Every summary figure of a study is set beside a hand estimate or a second
 simulation, and the tests of each study hold its arithmetic on synthetic runs.
 

@@ -7,7 +7,7 @@ the plan and what in this repository covers the fault now. Where the cover is
 not built yet, the row of signoff/pending that stands for it is named. Rows 10
 and 11 come from a second pass over the plan, made by reading alone with
 nothing simulated. Both faults hold for the plan as written, and their fixes
-are built in part. Rows 12 and 13 come from the review of the plan for the
+are built in part. Rows 12 to 14 come from the review of the plan for the
 block, made after the primitives were built.
 
 RC extraction cannot see a missing ring segment, so the planted fault
@@ -40,7 +40,7 @@ Faults
        +3 sigma design offset. The VDDmax form is kept only to reproduce the
        paper's printed values. A current-limited charge path is the recorded
        alternative.
-     - Covered on the schematic. receivercells/gmid/hand.py holds the VDDmin
+     - Covered. receivercells/gmid/hand.py holds the VDDmin
        form beside the paper's (tests/test_hand.py::test_net_charge_both_forms,
        ::test_review_switch_current, ::test_comparison_windows). The sizing
        (receivercells/gmid/sizing.py) sizes M by that form at sf 0 C 2.0 V,
@@ -55,9 +55,11 @@ Faults
        run "make crossings, 2026-12-23". The ripple bench (benches/ripple.sp)
        met ripple_bit_errors on the schematic at every locked corner in run
        "signoff run signoff/ask_demodulator.toml, 2026-12-23" and at every
-       crossing in run "make crossings, 2026-12-23". The rows after
-       extraction wait for the layout (pending row
-       ``ask_demodulator:spec:ripple_bit_errors``).
+       crossing in run "make crossings, 2026-12-23". On the netlist
+       extracted from the whole layout both rows were met at every locked
+       corner, bit_hold with 1142.6 us at worst (ss_0C_2v8), in run
+       "signoff run
+       signoff/ask_demodulator.toml on the layout, 2026-12-23".
    * - 2
      - The hysteresis of inverter A is not set against the droop of the hold
        node between carrier peaks. At ff 2.0 V with 120 nA the node drops
@@ -83,8 +85,10 @@ Faults
        schematic at any locked corner in run "signoff run
        signoff/ask_demodulator.toml, 2026-12-23", nor at any of the 26
        crossings, the eight phases at ff 2.0 V included, in run "make
-       crossings, 2026-12-23". The row after extraction waits for the layout
-       (pending row ``ask_demodulator:spec:ripple_extra_transitions``).
+       crossings, 2026-12-23". On the netlist extracted from the whole
+       layout the row was met at every locked corner in run
+       "signoff run
+       signoff/ask_demodulator.toml on the layout, 2026-12-23".
    * - 3
      - CI time. Thirty-six long transients at a cap of 3 minutes each need
        108 thread-minutes, which is 54 minutes on two cores before Monte
@@ -106,8 +110,7 @@ Faults
        gm/ID tables 60 s, pytest 93 s, ring check 0 s and the sign-off of
        both configurations 249 s, of which the demodulator's 36 tran,
        ripple and psrr runs and 80 offset samples took 175 s. The extracted
-       benches and their times wait for the layout (pending row
-       ``ask_demodulator:spec:bit_hold``).
+       benches and their times are in row 14.
    * - 4
      - The worst corners are sf and fs, not ss. At 0 C the NMOS VGS is
        0.938 V at fs against 0.907 V at ss, and the PMOS VSG is 1.101 V at sf
@@ -214,16 +217,17 @@ Faults
        sink, whose drain sits about 2 V above its diode.
      - minor
      - A budget of about 4.35 uA at ff, and a sink unit L of 4 um or more.
-     - Covered on the schematic. The sink's unit L is 8 um and its ratio
+     - Covered. The sink's unit L is 8 um and its ratio
        error with the drain at 2.8 V is 1.7 percent at worst (sf 0 C), and the
        hand sum of the branches, the charge of both loads and I1 three sigma
        high is 4.10 uA at ff 0 C 2.8 V, in run "make sizes, 2026-12-23". The
        tran bench read 3.897 uA at ff_85C_2v8, bit by bit, in run "signoff run
        signoff/ask_demodulator.toml, 2026-12-23", and the hand sum is held to
        the bench within 10 percent by
-       tests/test_tran_bench.py::test_supply_current_matches_the_hand_sum. The
-       figure after extraction waits for the layout (pending row
-       ``ask_demodulator:spec:supply_current``).
+       tests/test_tran_bench.py::test_supply_current_matches_the_hand_sum. On
+       the netlist extracted from the whole layout it read 3.903 uA there, in
+       run "signoff run
+       signoff/ask_demodulator.toml on the layout, 2026-12-23".
    * - 10
      - No run joins a +3 sigma comparator offset with a slow PMOS switch M and
        120 nA, which is the very case M is sized for. If the comparator
@@ -311,7 +315,7 @@ Faults
        to a tenth. The fault must fail spec:bit_hold, and tran prints
        hold_us = 0 for a bit that never reaches its level instead of voiding
        the run.
-     - Covered on the schematic. mi1 has two fingers of 5.05 um, and
+     - Covered. mi1 has two fingers of 5.05 um, and
        tests/faults/weak_discharge_mirror.patch cuts them to 0.505 um in the
        sizes file and in the schematic (tests/test_sizing.py::test_i1_has_its_own_entry_and_a_tenth_still_builds).
        The ``[[fault]]`` weak_discharge_mirror was caught by spec:bit_hold at
@@ -321,8 +325,11 @@ Faults
        handling of a bit that never reaches its level is held by
        tests/test_measure_tran.py::test_weak_discharge. The patch's first
        lines give the faulted current as measured at every corner (repair D2
-       below). The layout of the fault waits for the layout (pending row
-       ``ask_demodulator:spec:bit_hold``).
+       below). Since the layout takes its sizes from the same file, the fault
+       narrows mi1 in the layout too, and on the extracted netlist it was
+       caught by spec:bit_hold at every corner (0 us at six corners, 635.8 us
+       at most, at ff_0C_2v0) in run "signoff run
+       signoff/ask_demodulator.toml on the layout, 2026-12-23".
 
 Hand figures of rows 10 and 11
 ------------------------------

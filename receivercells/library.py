@@ -2,6 +2,7 @@
 
 from functools import partial
 
+from .cells.ask_demodulator import ask_demodulator
 from .cells.comparator import comparator
 from .primitives.capacitor import capacitor
 from .primitives.device import unit_device, widest_finger
@@ -72,3 +73,4 @@ CELLS["ring_ptap_odd_grid"] = partial(
 
 # cells of the demodulator, sized by design/ask_demodulator_sizes.toml
 CELLS["comparator"] = partial(comparator, "comparator")
+CELLS["ask_demodulator"] = partial(ask_demodulator, "ask_demodulator")

@@ -35,8 +35,13 @@ VIA_2 = 0.17
 VIA_4A = 0.055        # met1 enclosure of via
 VIA_5A = 0.085        # met1 enclosure of via on two adjacent edges
 
-# metal 2
+# metal 2, via2 and metal 3
 M2_5 = 0.085
+VIA2_1 = 0.2          # via2 size
+VIA2_4A = 0.085       # met2 enclosure of via2 on two adjacent edges
+M3_1 = 0.3            # met3 width
+M3_2 = 0.3            # met3 spacing
+M3_4 = 0.065          # met3 enclosure of via2
 
 # latch-up, from Magic's rules: diffusion to a contacted tap of its own well
 LU_2 = 15.0
@@ -57,3 +62,5 @@ CPMIMC = 0.19e-15     # F/um, the kit's typical perimeter coefficient
 M3_DW = -0.025        # um, the kit's width bias of a MiM side
 VIA3_1 = 0.2          # via3 size
 VIA3_2 = 0.2          # via3 spacing
+VIA3_5 = 0.09         # met3 enclosure of via3 on two adjacent edges
+M4_3 = 0.065          # met4 enclosure of via3

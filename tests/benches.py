@@ -131,3 +131,14 @@ def write_bits(folder, bit_us, count=3):
 # the counted figures of the pattern benches, each gated at most 0
 COUNTED = (("tran", "extra_transitions"), ("tran", "missing_transitions"), ("ripple", "bit_errors"),
            ("ripple", "extra_transitions"), ("ripple", "missing_transitions"))
+
+
+def record_commands(monkeypatch, module):
+    """Stand in for module.subprocess.run with a call that succeeds; the commands it was given."""
+    commands = []
+
+    def run(command, **_):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0, "", "")
+    monkeypatch.setattr(module.subprocess, "run", run)
+    return commands

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
+import klayout.db as db
 
 from receivercells import layers
 
@@ -178,3 +179,10 @@ def centroid(regions):
     x = sum(region.area * (region.box[0][0] + region.box[1][0]) / 2 for region in regions) / total
     y = sum(region.area * (region.box[0][1] + region.box[1][1]) / 2 for region in regions) / total
     return x, y
+
+
+def merged_region(layout, layer):
+    """The merged shapes of a layer of a KLayout (layout, top cell) pair, empty where it has none."""
+    found, top = layout
+    index = found.find_layer(*layer)
+    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()

@@ -12,6 +12,7 @@ from receivercells.cells.comparator import PORTS, comparator
 from receivercells.checks import guard_ring
 from receivercells.gmid.sizing import SIZES, SizingError
 from faulted import patched_copy
+from layout import merged_region as region
 from layout import write_gds as write
 from tests.benches import build_netlist
 
@@ -34,12 +35,6 @@ def layout(gds):
     found = db.Layout()
     found.read(str(gds))
     return found, found.top_cell()
-
-
-def region(layout, layer):
-    found, top = layout
-    index = found.find_layer(*layer)
-    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
 
 
 def labels(layout):

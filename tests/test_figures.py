@@ -3,8 +3,14 @@ import pytest
 from receivercells import figures
 from tests.benches import ROOT
 
-# values.csv as signoff left it in run "signoff run signoff/ask_demodulator.toml, 2026-12-23"
+# values.csv as signoff left it in run "signoff run signoff/ask_demodulator.toml, 2026-12-23", on the
+# schematic, and in run "signoff run signoff/ask_demodulator.toml on the layout, 2026-12-23"
 CASE = ROOT / "tests/fixtures/signoff_values.csv"
+LAYOUT_CASE = ROOT / "tests/fixtures/signoff_values_layout.csv"
+# values.csv as signoff sim left it in run "signoff sim signoff/ask_demodulator.toml tran ripple offset
+# psrr comparator_offset comparator_psrr --schematic, 2026-12-23" (make schematic-run)
+SCHEMATIC_CASE = ROOT / "tests/fixtures/signoff_values_schematic.csv"
+CONFIG = ROOT / figures.CONFIG
 
 
 @pytest.fixture(scope="module")
@@ -93,6 +99,8 @@ def test_worst_just_past_the_limit_shows_a_negative_margin(spec, tmp_path):
 def test_command_line(tmp_path):
     out = tmp_path / "corners.inc"
     assert figures.main(["--values", str(CASE), "--limits", str(ROOT / figures.LIMITS), "--out", str(out),
+                         "--config", str(tmp_path / "none.toml"), "--run", "case run"]) == 1
+    assert figures.main(["--values", str(SCHEMATIC_CASE), "--limits", str(ROOT / figures.LIMITS), "--out", str(out),
                          "--run", "case run"]) == 0
     assert "ss_85C_2v0" in out.read_text()
 
@@ -129,7 +137,7 @@ def test_bad_number(spec, tmp_path, value):
 
 def test_layout_row_may_be_absent_only_on_the_schematic(spec, tmp_path):
     corners, rows = spec
-    extracted = [case_lines()[0]] + [line.replace(",schematic", ",extracted") for line in case_lines()[1:]]
+    extracted = [case_lines()[0]] + [line.replace(",schematic", ",layout") for line in case_lines()[1:]]
     with pytest.raises(figures.FigureError, match="area has no value at all"):
         figures.read_values(write(tmp_path, extracted), corners, rows)
 
@@ -160,3 +168,137 @@ def test_command_line_fails_on_a_garbled_file(tmp_path, capsys):
     assert figures.main(["--values", str(path), "--out", str(tmp_path / "out.inc"), "--run", "x"]) == 1
     assert "figures:" in capsys.readouterr().err
     assert not (tmp_path / "out.inc").exists()
+
+
+# the run on the layout, with the configuration's own rows, and the table beside the schematic's
+
+@pytest.fixture(scope="module")
+def full_spec():
+    return figures.specification(ROOT / figures.LIMITS, CONFIG)
+
+
+def layout_lines():
+    return LAYOUT_CASE.read_text().splitlines()
+
+
+def test_layout_run(full_spec):
+    corners, rows = full_spec
+    values, netlist = figures.read_values(LAYOUT_CASE, corners, rows)
+    assert netlist == "layout"
+    assert values["area"] == {"layout": pytest.approx(21294.65)}
+    assert rows["comparator_psrr_1meg"].stretch
+    text = figures.tables(corners, rows, values, netlist, "case run")
+    assert "   * - area\n     - at most 40000 um2\n     - 21295 um2\n     - layout\n     - 18705 um2" in text
+    assert "Rows of the layout" not in text
+
+
+def test_config_rows_are_refused_without_the_config(spec):
+    corners, rows = spec
+    with pytest.raises(figures.FigureError, match="extra_transitions is no bounded row"):
+        figures.read_values(LAYOUT_CASE, corners, rows)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if not line.startswith("area,")], "area has no value at all"),
+    (lambda lines: [line.replace("the bounding box of ask_demodulator", "the bounding box of ") for line in lines],
+     "no corner"),
+    (lambda lines: [line.replace("area,the bounding box of ask_demodulator", "area,tt_0C_2v0") for line in lines],
+     "area has no value at layout"),
+    (lambda lines: [line.replace("bit_hold,tt_0C_2v0", "bit_hold,the bounding box of ask_demodulator")
+                    for line in lines], "no corner"),
+])
+def test_garbled_layout_values(full_spec, tmp_path, change, message):
+    corners, rows = full_spec
+    with pytest.raises(figures.FigureError, match=message):
+        figures.read_values(write(tmp_path, change(layout_lines())), corners, rows)
+
+
+def test_row_written_twice_is_refused(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "bit_hold"\nfigure = "tran.hold_us"\nmin = 1000\nunit = "us"\n')
+    with pytest.raises(figures.FigureError, match="bit_hold is written twice"):
+        figures.specification(ROOT / figures.LIMITS, config)
+
+
+def test_missing_config(tmp_path):
+    with pytest.raises(figures.FigureError, match="cannot read"):
+        figures.specification(ROOT / figures.LIMITS, tmp_path / "config.toml")
+
+
+def side_values(full_spec, schematic_changes=(), layout_changes=()):
+    corners, rows = full_spec
+    schematic = {name: {"layout" if row.of_layout else corner: 1.0 for corner in row.corners}
+                 for name, row in rows.items() if not row.of_layout}
+    layout = {name: {"layout": 30000.0} if row.of_layout else {corner: 1.0 for corner in row.corners}
+              for name, row in rows.items()}
+    schematic["bit_hold"] = {corner: 1300.0 for corner in rows["bit_hold"].corners}
+    layout["bit_hold"] = {corner: 1300.0 for corner in rows["bit_hold"].corners}
+    for name, corner, value in schematic_changes:
+        schematic[name][corner] = value
+    for name, corner, value in layout_changes:
+        layout[name][corner] = value
+    return rows, schematic, layout
+
+
+@pytest.mark.parametrize("first, second", [(1100.0, 1200.0), (1200.0, 1100.0)])
+def test_side_by_side_takes_each_netlist_worst_in_both_orders(full_spec, first, second):
+    rows, schematic, layout = side_values(full_spec,
+                                          [("bit_hold", "tt_0C_2v0", first), ("bit_hold", "ss_0C_2v8", second)],
+                                          [("bit_hold", "tt_0C_2v0", second), ("bit_hold", "ss_0C_2v8", first)])
+    text = figures.side_by_side(rows, schematic, "schematic run", layout, "layout run")
+    schematic_at = "tt_0C_2v0" if first < second else "ss_0C_2v8"
+    layout_at = "ss_0C_2v8" if first < second else "tt_0C_2v0"
+    assert (f"   * - bit_hold\n     - at least 1000 us\n     - 1100 us\n     - {schematic_at}\n     - 1100 us\n"
+            f"     - {layout_at}\n     - 100 us") in text
+    assert '"schematic run" on the schematic netlist and of run "layout run"' in text
+
+
+def test_side_by_side_margin_just_past_the_limit(full_spec):
+    rows, schematic, layout = side_values(full_spec, layout_changes=[("bit_hold", "ss_0C_2v8", 999.9)])
+    text = figures.side_by_side(rows, schematic, "s", layout, "l")
+    assert "     - 999.9 us\n     - ss_0C_2v8\n     - -0.1 us" in text
+
+
+def test_side_by_side_area_is_not_measured_on_the_schematic(full_spec):
+    rows, schematic, layout = side_values(full_spec)
+    text = figures.side_by_side(rows, schematic, "s", layout, "l")
+    assert "   * - area\n     - at most 40000 um2\n     - not measured\n     - none\n     - 30000 um2" in text
+
+
+@pytest.mark.parametrize("netlist", ["schematic", "layout"])
+def test_side_by_side_refuses_a_missing_row(full_spec, netlist):
+    rows, schematic, layout = side_values(full_spec)
+    del (schematic if netlist == "schematic" else layout)["psrr_27k"]
+    with pytest.raises(figures.FigureError, match=f"psrr_27k has no value on the {'schematic' if netlist == 'schematic' else 'extracted'}"):
+        figures.side_by_side(rows, schematic, "s", layout, "l")
+
+
+def test_command_line_side_by_side(tmp_path):
+    out = tmp_path / "corners.inc"
+    assert figures.main(["--values", str(LAYOUT_CASE), "--out", str(out), "--run", "layout run",
+                         "--schematic-values", str(SCHEMATIC_CASE), "--schematic-run", "schematic run"]) == 0
+    text = out.read_text()
+    assert ("   * - bit_hold\n     - at least 1000 us\n     - 1150.4 us\n     - ss_0C_2v8\n     - 1142.6 us\n"
+            "     - ss_0C_2v8\n     - 142.59 us") in text
+
+
+def test_command_line_refuses_swapped_netlists(tmp_path, capsys):
+    out = tmp_path / "corners.inc"
+    assert figures.main(["--values", str(SCHEMATIC_CASE), "--out", str(out), "--run", "a",
+                         "--schematic-values", str(LAYOUT_CASE), "--schematic-run", "b"]) == 1
+    assert "not of the layout" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_line_needs_both_schematic_options(tmp_path):
+    with pytest.raises(SystemExit):
+        figures.main(["--values", str(LAYOUT_CASE), "--out", str(tmp_path / "out.inc"), "--run", "a",
+                      "--schematic-values", str(LAYOUT_CASE)])
+
+
+def test_command_line_refuses_a_layout_run_as_the_schematic(tmp_path, capsys):
+    out = tmp_path / "corners.inc"
+    assert figures.main(["--values", str(LAYOUT_CASE), "--out", str(out), "--run", "a",
+                         "--schematic-values", str(LAYOUT_CASE), "--schematic-run", "b"]) == 1
+    assert "not of the schematic" in capsys.readouterr().err
+    assert not out.exists()

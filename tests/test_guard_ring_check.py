@@ -2,6 +2,7 @@ import random
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import gdstk
 import pytest
@@ -541,3 +542,111 @@ def test_cut_ring_segment_fault_fails(tmp_path):
     lines = result.stdout.splitlines()
     assert len(lines) == 2
     assert all("no closed tap loop encloses the 18 gates" in line for line in lines), lines
+
+
+# the demodulator holds the comparator flat at the comparator's own origin, beside devices
+# that have body strips and no ring
+@pytest.fixture(scope="module")
+def demodulator(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("demodulator")
+    comparator, cell = CELLS["comparator"](), CELLS["ask_demodulator"]()
+    return SimpleNamespace(cell=cell, comparator=comparator, path=write(cell, folder),
+                           box=write(comparator, folder), gates=len(Nets(comparator).gates))
+
+
+def check_within(box, path, capsys):
+    return run("--kind", "ptap", "--supply", "vss", "--within", box, path, capsys=capsys)
+
+
+def box_file(folder, *boxes, names=("box",)):
+    """A GDS file with one top cell for each name, each holding a met1 rectangle per box."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    for name in names:
+        cell = library.new_cell(name)
+        for x0, y0, x1, y1 in boxes:
+            rectangle(cell, layers.MET1, x0, y0, x1, y1)
+    path = Path(folder) / f"{names[0]}.gds"
+    library.write_gds(path)
+    return path
+
+
+def gate_boxes(cell):
+    drawn = {layer: [polygon for polygon in cell.polygons if on(polygon, layer)]
+             for layer in (layers.DIFF, layers.POLY)}
+    return [polygon.bounding_box()
+            for polygon in gdstk.boolean(drawn[layers.DIFF], drawn[layers.POLY], "and")]
+
+
+def test_demodulator_within_comparator_passes(demodulator, capsys):
+    status, lines = check_within(demodulator.box, demodulator.path, capsys)
+    assert (status, lines) == (0, [
+        f"PASS ask_demodulator: closed ptap ring of tap, licon, li1, mcon and met1 around "
+        f"{demodulator.gates} gates inside the box of comparator, tied to vss"])
+
+
+def test_demodulator_without_box_fails(demodulator, capsys):
+    status, lines = run("--kind", "ptap", "--supply", "vss", demodulator.path, capsys=capsys)
+    assert status == 1
+    assert lines[0].startswith(f"FAIL ask_demodulator: no closed tap loop encloses the "
+                               f"{len(gate_boxes(demodulator.cell))} gates;")
+
+
+def test_demodulator_cut_comparator_ring_fails(demodulator, tmp_path, capsys):
+    cut = without(demodulator.cell, left_side(demodulator.comparator),
+                  layers.TAP, layers.LICON, layers.LI, layers.MCON, layers.MET1)
+    status, lines = check_within(demodulator.box, write(cut, tmp_path), capsys)
+    assert status == 1
+    assert lines[0].startswith(f"FAIL ask_demodulator: no closed tap loop encloses the "
+                               f"{demodulator.gates} gates inside the box of comparator;")
+
+
+@pytest.mark.parametrize("reach, status", [(-0.01, 0), (0.01, 1)])
+def test_box_past_the_ring_reaches_a_device(demodulator, reach, status, tmp_path, capsys):
+    """The box grows down from the ring to end 10 nm short of, or 10 nm into, the nearest
+    gates of the devices below it."""
+    left, bottom, right, top = ring_box(demodulator.comparator)
+    below = [box for box in gate_boxes(demodulator.cell) if box[1][1] < bottom]
+    nearest = max(box[1][1] for box in below)
+    edge = round(nearest - reach, 3)
+    reached = sum(1 for box in below if box[1][1] > edge and box[1][0] > left and box[0][0] < right)
+    assert bool(reached) == bool(status)
+
+    result, lines = check_within(box_file(tmp_path, (left, edge, right, top)),
+                                 demodulator.path, capsys)
+    assert result == status, lines
+    if status:
+        assert lines[0].startswith(f"FAIL ask_demodulator: no closed tap loop encloses the "
+                                   f"{demodulator.gates + reached} gates inside the box of box;")
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("missing", "file not found"),
+    ("garbled", "not a GDS stream"),
+    ("truncated", "unreadable GDS ("),
+    ("no top cell", "no top cell"),
+    ("two top cells", "2 top cells (box, spare)"),
+    ("empty box", "top cell box has an empty bounding box"),
+])
+def test_bad_box_file_fails(case, reason, demodulator, tmp_path, capsys):
+    path = tmp_path / "box.gds"
+    if case == "garbled":
+        path.write_bytes(bytes(random.Random(7).getrandbits(8) for _ in range(4096)))
+    elif case == "truncated":
+        path.write_bytes(demodulator.box.read_bytes()[:200])
+    elif case == "no top cell":
+        gdstk.Library().write_gds(path)
+    elif case == "two top cells":
+        box_file(tmp_path, ring_box(demodulator.comparator), names=("box", "spare"))
+    elif case == "empty box":
+        box_file(tmp_path)
+    status, lines = check_within(path, demodulator.path, capsys)
+    assert status == 1 and len(lines) == 1
+    assert lines[0].startswith(f"FAIL {demodulator.path}: box file {path}: {reason}")
+
+
+def test_box_without_gates_fails(demodulator, tmp_path, capsys):
+    """The box covers the left side of the comparator's ring, which holds no gate."""
+    path = box_file(tmp_path, left_side(demodulator.comparator))
+    status, lines = check_within(path, demodulator.path, capsys)
+    assert status == 1
+    assert lines[0].startswith("FAIL ask_demodulator: no gate (poly over diff) lies inside the box of box")

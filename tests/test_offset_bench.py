@@ -1,4 +1,4 @@
-"""The offset bench held to a second method, a slow ramp of ask through ref, at one corner."""
+"""The offset bench held to two other methods, a dc sweep and a slow ramp of ask through ref, at one corner."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -8,13 +8,15 @@ import pytest
 from receivercells.gmid import sizing
 from tests.benches import ROOT, build_netlist, corner_header, run_deck
 
-SWEEP = ROOT / "benches/offset.sp"
+SERVO = ROOT / "benches/offset.sp"
+SWEEP = ROOT / "tests/cases/offset/sweep.sp"
 RAMP = ROOT / "tests/cases/offset/ramp.sp"
 
 # tt_0C_2v0 of the locked limits
 CORNER = sizing.Corner("tt", 0, 2.0, 100e-9, "nom")
 
-# sample 2 at tt_0C_2v0 of run "signoff run signoff/ask_demodulator.toml, 2026-12-23"
+# sample 2 at tt_0C_2v0 of run "signoff run signoff/ask_demodulator.toml, 2026-12-23" on the
+# schematic, when the bench was the sweep
 SEED = 2
 SIGNOFF_MV = -2.652154
 
@@ -38,27 +40,34 @@ def measure_offset(folder, deck, netlist, seed=None):
 
 @pytest.fixture(scope="module")
 def offsets(tmp_path_factory, netlist):
-    """Both methods with the sample and without mismatch, two runs at a time."""
+    """Every method with the sample and without mismatch, two runs at a time."""
     folder = tmp_path_factory.mktemp("offset")
     jobs = {(deck.stem, seed): (folder / f"{deck.stem}_{seed or 'nominal'}", deck, netlist, seed)
-            for deck in (SWEEP, RAMP) for seed in (SEED, None)}
+            for deck in (SERVO, SWEEP, RAMP) for seed in (SEED, None)}
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {key: pool.submit(measure_offset, *job) for key, job in jobs.items()}
     return {key: future.result() for key, future in futures.items()}
 
 
-def test_bench_repeats_the_signoff_sample(offsets):
-    print(f"seed {SEED}: offset {offsets['offset', SEED]:.6f} mV, signoff {SIGNOFF_MV:.6f} mV")
-    assert offsets["offset", SEED] == pytest.approx(SIGNOFF_MV, abs=1e-5)
+def test_sweep_repeats_the_signoff_sample(offsets):
+    print(f"seed {SEED}: sweep {offsets['sweep', SEED]:.6f} mV, signoff {SIGNOFF_MV:.6f} mV")
+    assert offsets["sweep", SEED] == pytest.approx(SIGNOFF_MV, abs=1e-5)
+
+
+@pytest.mark.parametrize("seed", [SEED, None], ids=["sample", "nominal"])
+def test_servo_agrees_with_the_sweep(offsets, seed):
+    servo, swept = offsets["offset", seed], offsets["sweep", seed]
+    print(f"{'seed ' + str(seed) if seed else 'nominal'}: servo {servo:.4f} mV, sweep {swept:.4f} mV")
+    assert servo == pytest.approx(swept, abs=TOLERANCE_MV)
 
 
 @pytest.mark.parametrize("seed", [SEED, None], ids=["sample", "nominal"])
 def test_ramp_agrees_with_the_sweep(offsets, seed):
-    swept, ramped = offsets["offset", seed], offsets["ramp", seed]
+    swept, ramped = offsets["sweep", seed], offsets["ramp", seed]
     print(f"{'seed ' + str(seed) if seed else 'nominal'}: sweep {swept:.4f} mV, ramp {ramped:.4f} mV")
     assert ramped == pytest.approx(swept, abs=TOLERANCE_MV)
 
 
 def test_sample_offset_is_clear_of_the_tolerance(offsets):
     # the check is only as strong as the sample's distance from zero
-    assert abs(offsets["offset", SEED]) > 10 * TOLERANCE_MV
+    assert abs(offsets["sweep", SEED]) > 10 * TOLERANCE_MV

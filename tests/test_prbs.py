@@ -1,4 +1,5 @@
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -283,6 +284,49 @@ def test_study_picks_runs_and_reports(study, tmp_path):
     assert "1097 us at ff_0C_2v8, 97 us above the 1000 us of bit_hold" in text
     assert "the fall agrees with the hand fall, and the comparison with tran holds" in text
     assert "The greatest number of extra transitions is 0, and of missing ones 0." in text
+
+
+def signoff_sim(commands, holds):
+    # writes the runs that the command line asks for, where signoff sim would
+    write = fake_simulate(holds)
+
+    def run(command, **_):
+        commands.append(command)
+        corners = command[command.index("--corner") + 1].split(",") if "--corner" in command else None
+        write(command[2], [command[3]], command[command.index("--out") + 1], corners)
+        return subprocess.CompletedProcess(command, 0, "", "")
+    return run
+
+
+@pytest.mark.parametrize("options, schematic, words", [
+    ((), False, "on the extracted netlist (parasitics c)"), (("--schematic",), True, "on the schematic"),
+])
+def test_study_runs_the_extracted_netlist_unless_asked(tmp_path, monkeypatch, options, schematic, words):
+    commands = []
+    monkeypatch.setattr(prbs, "OUT", tmp_path / "out")
+    monkeypatch.setattr(prbs.runs, "typical_fall", lambda *_: 200.0)
+    monkeypatch.setattr(runs.subprocess, "run", signoff_sim(commands, {"ff_0C_2v8": 1100.0, "ss_85C_2v0": 1150.0}))
+    path = tmp_path / "prbs.rst"
+    assert prbs.main(["--report", str(path), "--name", "make prbs, test", *options]) == 0
+    assert [command[2:4] for command in commands] == [[str(prbs.TRAN_CONFIG), "tran"], [str(prbs.CONFIG), "prbs"]]
+    assert [("--schematic" in command) for command in commands] == [schematic, schematic]
+    text = path.read_text()
+    assert f"The demodulator was run {words} with 32 bits of PRBS7" in text
+    assert "The pattern was not run with mismatch or with supply ripple." in text
+
+
+def test_tran_on_other_parasitics_cannot_be_compared(tmp_path, monkeypatch):
+    config = tmp_path / "ask_demodulator.toml"
+    config.write_text('[library]\nlayout = "build/gds/ask_demodulator.gds"\nparasitics = "rc"\n')
+    monkeypatch.setattr(prbs, "TRAN_CONFIG", config)
+    monkeypatch.setattr(prbs, "OUT", tmp_path / "out")
+    monkeypatch.setattr(runs, "simulate", lambda *arguments, **options: "")
+    with pytest.raises(StudyError, match="do not run the same netlist"):
+        prbs.run_study(None, "test run", tmp_path / "prbs.rst")
+
+    # both run the schematic, so the parasitics do not matter
+    with pytest.raises(StudyError, match="did not run"):
+        prbs.run_study(None, "test run", tmp_path / "prbs.rst", schematic=True)
 
 
 def test_study_fails_a_short_hold(study):

@@ -77,7 +77,9 @@ def test_psrr_agrees(runs):
     psrr = 20 * math.log10((swings["input"][0] / INPUT_SINE) / (swings["supply"][0] / SUPPLY_SINE))
     print(f"psrr at 27 kHz {psrr:.3f} dB by tran, {ac['psrr_27k_db']:.3f} dB by ac")
     assert psrr == pytest.approx(ac["psrr_27k_db"], abs=1.0)
-    assert ac["psrr_27k_db"] == pytest.approx(ac["gain_27k_db"] - ac["supply_gain_27k_db"], abs=1e-6)
+    # ngspice prints seven significant digits, so the difference of two printed gains near 80 dB
+    # and 2 dB may differ from the printed psrr by some 1e-5 dB
+    assert ac["psrr_27k_db"] == pytest.approx(ac["gain_27k_db"] - ac["supply_gain_27k_db"], abs=1e-4)
 
 
 def test_fit_reads_a_known_sine():

@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 from types import SimpleNamespace
 
 import pytest
@@ -75,6 +76,79 @@ def test_limit_just_past_and_at_the_bound(sense, value, holds):
     limit = runs.Limit("row", "tran", "figure", bound, sense, True)
     assert limit.holds(value) is holds
     assert (limit.margin(value) >= 0) is holds
+
+
+# the command line of signoff sim
+
+def test_command_line_of_the_extracted_netlist():
+    command = runs.sim_command("signoff/studies/prbs.toml", ["prbs"], "build/prbs/prbs",
+                               corners=["tt_0C_2v0", "ss_0C_2v0"], at={"vthr": (0.01044, 0.01956)}, seed=2, cores=4,
+                               schematic=False)
+    assert command == ["signoff", "sim", "signoff/studies/prbs.toml", "prbs", "--out", "build/prbs/prbs",
+                       "--corner", "tt_0C_2v0,ss_0C_2v0", "--at", "vthr=0.01044,0.01956", "--seed", "2", "-j", "4"]
+
+
+def test_command_line_of_the_schematic():
+    command = runs.sim_command("signoff/studies/prbs.toml", ["prbs"], "build/prbs/prbs", schematic=True)
+    assert command == ["signoff", "sim", "signoff/studies/prbs.toml", "prbs", "--out", "build/prbs/prbs", "--schematic"]
+
+
+@pytest.fixture
+def signoff_sim(monkeypatch):
+    commands = []
+
+    def run(command, **options):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0, "tran tt_0C_2v0: hold_us=1300\n", "")
+    monkeypatch.setattr(runs.subprocess, "run", run)
+    return commands
+
+
+@pytest.mark.parametrize("schematic", [False, True])
+def test_simulate_runs_its_command_line_into_an_emptied_folder(tmp_path, signoff_sim, schematic):
+    out = tmp_path / "out"
+    make_run(out, "tt_0C_2v0", "hold_us = 900\n")
+    printed = runs.simulate("signoff/studies/crossings.toml", ["tran"], out, corners=["tt_0C_2v0"], schematic=schematic)
+    assert printed == "tran tt_0C_2v0: hold_us=1300\n"
+    assert signoff_sim == [runs.sim_command("signoff/studies/crossings.toml", ["tran"], out, corners=["tt_0C_2v0"],
+                                            schematic=schematic)]
+    assert ("--schematic" in signoff_sim[0]) is schematic
+    assert not out.exists()
+
+
+def test_simulate_reports_a_failed_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(runs.subprocess, "run",
+                        lambda command, **_: subprocess.CompletedProcess(command, 2, "", "no layout\n"))
+    with pytest.raises(runs.StudyError, match="out exited with 2: no layout"):
+        runs.simulate("signoff/studies/crossings.toml", ["tran"], tmp_path / "out", schematic=False)
+
+
+# what a study reports it ran on
+
+@pytest.mark.parametrize("name", ["crossings", "offset_margin", "prbs"])
+def test_study_configurations_run_the_extracted_netlist(name):
+    config = ROOT / f"signoff/studies/{name}.toml"
+    assert runs.netlist(config, False) == "on the extracted netlist (parasitics c)"
+    assert runs.netlist(config, True) == "on the schematic"
+
+
+@pytest.mark.parametrize("library, words", [
+    ('layout = "a.gds"\nparasitics = "rc"\n', "on the extracted netlist (parasitics rc)"),
+    ('layout = "a.gds"\n', "on the extracted netlist (parasitics c)"),
+])
+def test_netlist_names_the_parasitics(tmp_path, library, words):
+    config = tmp_path / "study.toml"
+    config.write_text(f"[library]\ncells = [\"ask_demodulator\"]\n{library}")
+    assert runs.netlist(config, False) == words
+
+
+@pytest.mark.parametrize("text", ['[library]\nlayout = ""\n', 'name = "study"\n'])
+def test_configuration_without_a_layout_runs_only_the_schematic(tmp_path, text):
+    config = tmp_path / "study.toml"
+    config.write_text(text)
+    with pytest.raises(runs.StudyError, match="names no layout, so only --schematic can run it"):
+        runs.netlist(config, False)
+    assert runs.netlist(config, True) == "on the schematic"
 
 
 # figures read back from a run's folder

@@ -49,6 +49,15 @@ def read_top(path):
     return layout, top
 
 
+def bounds(path):
+    """The bounding box of the top cell of a GDS file in um, and the cell's name."""
+    _, top = read_top(path)
+    box = top.dbbox()
+    if box.empty() or box.area() == 0:
+        raise Unreadable(f"top cell {top.name} has an empty bounding box")
+    return box, top.name
+
+
 def shapes(layout, cell, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -209,8 +218,13 @@ def check_loop(found, kind, supply, ring, dbu):
     return reasons
 
 
-def check_cell(layout, cell, kind, supply):
-    """(passed, message) for one flattened top cell."""
+def check_cell(layout, cell, kind, supply, within=None):
+    """(passed, message) for one flattened top cell.
+
+    With within, a (box in um, name) pair, only the gates that reach into the box are judged.
+    A gate that crosses the box's edge is judged, so that a gate under the ring is never
+    left out.
+    """
     kind = kind or kind_from_name(cell.name)
     if kind is None:
         return False, "ring kind unknown (not a ring_ptap_* or ring_nwell_* cell and no --kind)"
@@ -225,10 +239,19 @@ def check_cell(layout, cell, kind, supply):
     if missing:
         return False, f"no {', '.join(missing)} in the layout"
 
+    # gates of the box alone
+    scope = ""
+    if within is not None:
+        box, name = within
+        scope = f" inside the box of {name}"
+        found.gates = found.gates.overlapping(db.Region(box.to_itype(layout.dbu)))
+        if found.gates.is_empty():
+            return False, f"no gate (poly over diff) lies inside the box of {name} ({box})"
+
     count = found.gates.count()
     rings = loops(found.tap, found.gates)
     if not rings:
-        reasons = [f"no closed tap loop encloses the {count} gates"]
+        reasons = [f"no closed tap loop encloses the {count} gates{scope}"]
         reasons += check_loop(found, kind, supply, None, layout.dbu)
         return False, "; ".join(reasons)
 
@@ -238,19 +261,26 @@ def check_cell(layout, cell, kind, supply):
         reasons = check_loop(found, kind, supply, ring, layout.dbu)
         if not reasons:
             return True, (f"closed {kind} ring of tap, licon, li1, mcon and met1 around "
-                          f"{count} gates, tied to {supply}")
+                          f"{count} gates{scope}, tied to {supply}")
         failures.append(reasons)
     return False, "; ".join(failures[0])
 
 
-def check_file(path, kind=None, supply="b"):
-    """One report line for a GDS file, and whether it passed."""
+def check_file(path, kind=None, supply="b", within=None):
+    """One report line for a GDS file, and whether it passed; within is the path of a GDS
+    file whose bounding box holds the gates to judge."""
+    box = None
+    if within is not None:
+        try:
+            box = bounds(within)
+        except Unreadable as error:
+            return False, f"FAIL {path}: box file {within}: {error}"
     try:
         layout, cell = read_top(path)
     except Unreadable as error:
         return False, f"FAIL {path}: {error}"
     try:
-        passed, message = check_cell(layout, cell, kind, supply)
+        passed, message = check_cell(layout, cell, kind, supply, box)
     except Exception as error:
         # a check that cannot finish is a failure, never a pass
         text = " ".join(str(error).split())
@@ -264,13 +294,15 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+", help="GDS files, one cell each")
     parser.add_argument("--supply", default="b", help="port the ring is tied to (default: b)")
     parser.add_argument("--kind", choices=KINDS, help="ring kind (default: from the cell name)")
+    parser.add_argument("--within", metavar="FILE.gds",
+                        help="judge only the gates inside the bounding box of this file's top cell")
     args = parser.parse_args(argv)
     if not args.supply:
         parser.error("--supply must not be empty")
 
     status = 0
     for path in args.gds:
-        passed, line = check_file(path, args.kind, args.supply)
+        passed, line = check_file(path, args.kind, args.supply, args.within)
         print(line, flush=True)
         if not passed:
             status = 1

@@ -190,14 +190,14 @@ def failure(name, error):
     return signoff_runs.failure(heading(name), name, error)
 
 
-def report(runs, rows, checks, name):
+def report(runs, rows, checks, name, netlist):
     verdict = "every gating figure holds" if all(not failed for limit, _, _, failed in rows if limit.gates) \
         else "a gating figure fails"
     agreed = all(check.holds for check in checks)
     crossings = len({(run.corner, run.phase) for run in runs})
     benches = [bench for bench in BENCHES if any(run.bench == bench for run in runs)]
     lines = heading(name) + [
-        f"The {' and '.join(benches)} benches were run on the schematic at {crossings} crossings of the "
+        f"The {' and '.join(benches)} benches were run {netlist} at {crossings} crossings of the "
         f"operating ranges that the locked corners leave out, in run \"{name}\". The ripple bench is the "
         f"tran bench with 50 mVpp of 1 MHz square ripple on the supply. Result: {verdict}, and the hand "
         f"check {'holds' if agreed else 'fails'}.", "",
@@ -236,9 +236,9 @@ def report(runs, rows, checks, name):
     return "\n".join(lines) + "\n"
 
 
-def simulate(corners, phases, out, cores=None):
+def simulate(corners, phases, out, cores=None, schematic=False):
     at = {"phase": phases} if len(phases) > 1 or phases[0] != 0 else None
-    return signoff_runs.simulate(CONFIG, BENCHES, out, corners=corners, at=at, cores=cores)
+    return signoff_runs.simulate(CONFIG, BENCHES, out, corners=corners, at=at, cores=cores, schematic=schematic)
 
 
 def main(argv=None):
@@ -246,16 +246,18 @@ def main(argv=None):
     parser.add_argument("--report", default=REPORT, type=pathlib.Path)
     parser.add_argument("--name", default=f"make crossings, {datetime.date.today().isoformat()}")
     parser.add_argument("--cores", type=int, default=None)
+    parser.add_argument("--schematic", action="store_true", help="run the schematic in place of the extracted layout")
     args = parser.parse_args(argv)
 
     try:
+        netlist = signoff_runs.netlist(CONFIG, args.schematic)
         bounds = limits()
         corners = hand_corners()
         tables, devices = sizing.Tables(TABLES), sizing.read_sizes()
         runs = []
         for index, (names, phases) in enumerate(GROUPS):
             out = OUT / f"group{index + 1}"
-            simulate(names, phases, out, args.cores)
+            simulate(names, phases, out, args.cores, args.schematic)
             runs += gather(out, names, phases)
         rows = judge(runs, bounds)
         checks = check_hand(rows, corners, tables, devices)
@@ -266,7 +268,7 @@ def main(argv=None):
         return 1
 
     args.report.parent.mkdir(parents=True, exist_ok=True)
-    args.report.write_text(report(runs, rows, checks, args.name))
+    args.report.write_text(report(runs, rows, checks, args.name, netlist))
     for limit, run, value, failed in rows:
         count = sum(other.bench == limit.bench for other in runs)
         print(f"{limit.bench} {limit.figure}: worst {value:g} at {where(run)}, margin {limit.margin(value):g}, "

@@ -227,14 +227,15 @@ def gather(out, bench, group, figures):
     return {key: table[key] for key in keys}
 
 
-def simulate(groups, out, cores=None):
+def simulate(groups, out, cores=None, schematic=False):
     found = {bench: {} for bench in BENCHES}
     needs = {"tran": ("hold_us", "extra_transitions", "missing_transitions", "rise_latency_us", *BITS),
              "ripple": ("hold_us", "bit_errors", "extra_transitions", "missing_transitions")}
     for group in groups:
         folder = out / group.name
         shutil.rmtree(folder, ignore_errors=True)
-        runs.simulate(CONFIG, BENCHES, folder, corners=group.corners, at={SWEPT: group.vthrs}, cores=cores)
+        runs.simulate(CONFIG, BENCHES, folder, corners=group.corners, at={SWEPT: group.vthrs}, cores=cores,
+                      schematic=schematic)
         for bench in BENCHES:
             found[bench].update(gather(folder, bench, group, needs[bench]))
     return found
@@ -377,13 +378,13 @@ def failure(name, error):
     return runs.failure(heading(name), name, error)
 
 
-def report(name, sigma, summary, groups, found, verdicts, lows, holds):
+def report(name, sigma, summary, groups, found, verdicts, lows, holds, netlist):
     lines = heading(name)
     margin, weak = groups
     low, high = margin.vthrs
     gating = all(not verdict.failed for verdict in verdicts) and all(item.holds for item in lows) and \
         all(item.holds for item in holds)
-    lines += [f"The tran and ripple benches were run on the schematic with the comparator offset moved by "
+    lines += [f"The tran and ripple benches were run {netlist} with the comparator offset moved by "
               f"{SIGMAS} sigma, in run \"{name}\". The sigma is {sigma * 1e3:.3f} mV, the greatest over the "
               f"corners of make mc run \"{summary.run}\" ({summary.runs} samples a corner). A positive offset "
               f"acts as a larger vthr, so vthr was moved from 15 mV to {low * 1e3:.4g} mV and {high * 1e3:.4g} mV "
@@ -506,8 +507,8 @@ def accuracy(holds):
 
 # the study
 
-def study(design, sigma, groups, out, cores, tables, devices, weak):
-    found = simulate(groups, out, cores)
+def study(design, sigma, groups, out, cores, tables, devices, weak, schematic=False):
+    found = simulate(groups, out, cores, schematic)
     offset = SIGMAS * sigma
     high = groups[0].vthrs[1]
     lows, holds = [], []
@@ -522,6 +523,7 @@ def study(design, sigma, groups, out, cores, tables, devices, weak):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cores", type=int, default=None)
+    parser.add_argument("--schematic", action="store_true", help="run the schematic in place of the extracted layout")
     parser.add_argument("--sigma-file", type=Path, default=mc.SUMMARY)
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--report", type=Path, default=REPORT)
@@ -530,13 +532,14 @@ def main(argv=None):
 
     design = sizing.Design()
     try:
+        netlist = runs.netlist(CONFIG, args.schematic)
         sigma, summary = read_sigma(args.sigma_file)
         weak = weak_corners()
         groups = plan(margin_corners(), weak, thresholds(sigma, design.vthr))
         limits = bounds()
         tables = sizing.Tables(TABLES)
         devices = sizing.read_sizes()
-        found, lows, holds = study(design, sigma, groups, args.out, args.cores, tables, devices, weak)
+        found, lows, holds = study(design, sigma, groups, args.out, args.cores, tables, devices, weak, args.schematic)
         verdicts = judge(found, limits)
     except (StudyError, sizing.SizingError, TableError, OutOfTable, ValueError) as error:
         print(f"offset-margin: {error}", file=sys.stderr)
@@ -545,7 +548,7 @@ def main(argv=None):
         return 1
 
     args.report.parent.mkdir(parents=True, exist_ok=True)
-    args.report.write_text(report(args.name, sigma, summary, groups, found, verdicts, lows, holds))
+    args.report.write_text(report(args.name, sigma, summary, groups, found, verdicts, lows, holds, netlist))
     print(f"offset-margin: sigma {sigma * 1e3:.3f} mV from \"{summary.run}\", vthr "
           f"{', '.join(f'{vthr * 1e3:.4g}' for vthr in groups[0].vthrs)} mV")
     for verdict in verdicts:

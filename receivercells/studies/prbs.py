@@ -250,7 +250,7 @@ def failure(name, error):
     return runs.failure(heading(name), name, error)
 
 
-def report(pattern, tran_runs, picked, prbs_runs, judged, comparisons, falls, name, order):
+def report(pattern, tran_runs, picked, prbs_runs, judged, comparisons, falls, name, order, netlist):
     gating = [entry for entry in judged if entry.limit.gates]
     verdict = "every run holds bit_hold and has no extra or missing transition" if not any(entry.failed for entry in gating) \
         else "a run fails"
@@ -263,7 +263,7 @@ def report(pattern, tran_runs, picked, prbs_runs, judged, comparisons, falls, na
     singles = ", ".join(positions[:-1]) + f" and {positions[-1]}" if len(positions) > 1 else positions[0]
     band = comparisons[0].band if comparisons else 1e6 / CARRIER
     lines = heading(name) + [
-        f"The demodulator was run on the schematic with {len(pattern)} bits of PRBS7 (x^7 + x^6 + 1, "
+        f"The demodulator was run {netlist} with {len(pattern)} bits of PRBS7 (x^7 + x^6 + 1, "
         f"seeded with all ones and read from the seventh stage, so the seed comes first) at {BIT_US} us "
         f"a bit, in run \"{name}\". The pattern is {pattern}. Its longest run is "
         f"{longest_run(pattern)} equal bits, and bits {singles} are "
@@ -328,32 +328,38 @@ def report(pattern, tran_runs, picked, prbs_runs, judged, comparisons, falls, na
               ".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - hold_us"]
     for run in sorted(tran_runs, key=lambda run: order.index(run.corner)):
         lines += [f"   * - {run.corner}", f"     - {run.value('hold_us'):g}"]
-    lines += ["", "The pattern was not run with mismatch, with supply ripple or on a layout."]
+    lines += ["", "The pattern was not run with mismatch or with supply ripple."]
     return "\n".join(lines) + "\n"
 
 
 # command line
 
-def run_study(cores, name, report_path):
+def run_study(cores, name, report_path, schematic=False):
+    netlist = runs.netlist(CONFIG, schematic)
+
+    # the comparison with tran holds only where both benches simulate the same netlist
+    if runs.netlist(TRAN_CONFIG, schematic) != netlist:
+        raise StudyError(f"{TRAN_CONFIG} and {CONFIG} do not run the same netlist, so prbs and tran cannot be compared")
+
     locked = runs.corners()
     order = [corner.name for corner in locked]
     bounds = [runs.limit("bit_hold"), EXTRA, MISSING]
     pattern = check_pattern(PATTERN)
     tables, devices = sizing.Tables(TABLES), sizing.read_sizes()
 
-    runs.simulate(TRAN_CONFIG, ["tran"], OUT / "tran", cores=cores)
+    runs.simulate(TRAN_CONFIG, ["tran"], OUT / "tran", cores=cores, schematic=schematic)
     tran_runs = runs.require(runs.collect(OUT / "tran", "tran", order, expected=len(order)), ["hold_us"])
     picked = least_holds(tran_runs, order)
 
     chosen = study_corners(picked, locked)
-    runs.simulate(CONFIG, ["prbs"], OUT / "prbs", corners=chosen, cores=cores)
+    runs.simulate(CONFIG, ["prbs"], OUT / "prbs", corners=chosen, cores=cores, schematic=schematic)
     names = [*FIGURES, *(f"hold_us_bit{number}" for number in range(1, len(pattern) + 1))]
     prbs_runs = runs.require(runs.collect(OUT / "prbs", "prbs", chosen, expected=len(chosen)), names)
 
     judged = runs.judge(prbs_runs, bounds)
     comparisons = compare(prbs_runs, tran_runs)
     falls = check_falls(prbs_runs, locked, tables, devices)
-    text = report(pattern, tran_runs, picked, prbs_runs, judged, comparisons, falls, name, order)
+    text = report(pattern, tran_runs, picked, prbs_runs, judged, comparisons, falls, name, order, netlist)
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(text)
 
@@ -374,6 +380,7 @@ def run_study(cores, name, report_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cores", type=int, default=None)
+    parser.add_argument("--schematic", action="store_true", help="run the schematic in place of the extracted layout")
     parser.add_argument("--deck", type=Path, default=None, help="write the bench to this file and run nothing")
     parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--name", default=f"make prbs, {datetime.date.today().isoformat()}")
@@ -389,7 +396,7 @@ def main(argv=None):
         return 0
 
     try:
-        return run_study(args.cores, args.name, args.report)
+        return run_study(args.cores, args.name, args.report, args.schematic)
     except (StudyError, sizing.SizingError) as error:
         print(f"prbs: {error}", file=sys.stderr)
         args.report.parent.mkdir(parents=True, exist_ok=True)

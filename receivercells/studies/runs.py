@@ -169,10 +169,8 @@ def corners(path=LIMITS):
 
 # running
 
-def simulate(config, benches, out, corners=None, samples=None, at=None, seed=None, cores=None, schematic=True):
-    """signoff sim into an emptied folder; returns what it printed."""
-    # runs left by an earlier study would be read back as this one's
-    shutil.rmtree(out, ignore_errors=True)
+def sim_command(config, benches, out, corners=None, samples=None, at=None, seed=None, cores=None, schematic=True):
+    """The signoff sim command line of a study's runs."""
     command = ["signoff", "sim", str(config), *benches, "--out", str(out)]
     if schematic:
         command.append("--schematic")
@@ -186,11 +184,32 @@ def simulate(config, benches, out, corners=None, samples=None, at=None, seed=Non
         command += ["--seed", str(seed)]
     if cores:
         command += ["-j", str(cores)]
+    return command
+
+
+def simulate(config, benches, out, corners=None, samples=None, at=None, seed=None, cores=None, schematic=True):
+    """signoff sim into an emptied folder; returns what it printed."""
+    command = sim_command(config, benches, out, corners, samples, at, seed, cores, schematic)
+
+    # runs left by an earlier study would be read back as this one's
+    shutil.rmtree(out, ignore_errors=True)
     result = subprocess.run(command, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
     if result.returncode != 0:
         raise StudyError(f"{' '.join(command)} exited with {result.returncode}: "
                          f"{(result.stderr or result.stdout).strip()[-2000:]}")
     return result.stdout
+
+
+def netlist(config, schematic):
+    """What the runs of a configuration simulate, in the words of a report."""
+    if schematic:
+        return "on the schematic"
+    library = read_toml(config, "the study configuration").get("library", {})
+
+    # signoff sim falls back to the schematic without a layout, which the report would misname
+    if not isinstance(library, dict) or not library.get("layout"):
+        raise StudyError(f"{config} names no layout, so only --schematic can run it")
+    return f"on the extracted netlist (parasitics {library.get('parasitics', 'c')})"
 
 
 # reading the runs back
