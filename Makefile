@@ -108,29 +108,24 @@ prbs: venv netlist
 weak-mirror: venv netlist
 	$(PYTHON) -m receivercells.studies.weak_mirror $(STUDY_CORES)
 
-# every bench on the RC extraction of the signal nets at every locked corner, and tran over one
-# bit on signoff's own RC extraction, supplies included, against the same bit with "c"; the
+# the psrr and offset benches at their corners and one bit of tran at tt_0C_2v0 and ss_85C_2v0,
+# on signoff's own RC extraction of the whole cell and with parasitics "c" as signed off; the
 # outputs go to build/rc, and the figures are written into doc/ask_demodulator.rst by hand
 RC_CORNERS = tt_0C_2v0,ss_85C_2v0
 RC_SIM = signoff sim $(if $(CORES),-j $(CORES))
 rc: venv netlist
 	$(STUDY_LAYOUT)
 	@rm -rf build/rc && mkdir -p build/rc
-	cd build/rc && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-		$(CURDIR)/extraction/ask_demodulator_rc.tcl > extract.log 2>&1
-	@tail -n 1 build/rc/extract.log | grep -qx 'RC EXTRACTED' || { tail -n 5 build/rc/extract.log >&2; exit 1; }
-	@head -n 3 build/rc/ask_demodulator.spice | grep -qx '.subckt ask_demodulator vdd vss ask ref ibias out' || \
-		{ echo "rc: build/rc/ask_demodulator.spice lacks the subcircuit ask_demodulator with the schematic's ports" >&2; exit 1; }
-	@for config in rc_full ask_demodulator; do \
-		path=signoff/studies/$$config.toml; [ -f $$path ] || path=signoff/$$config.toml; \
-		echo "signoff sim $$path tran --corner $(RC_CORNERS) --at bits=1"; \
-		$(RC_SIM) $$path tran --corner $(RC_CORNERS) --at bits=1 > build/rc/bit_$$config.txt 2>&1 || \
-			{ tail -n 5 build/rc/bit_$$config.txt >&2; exit 1; }; \
+	@for config in signoff/studies/rc.toml signoff/ask_demodulator.toml; do \
+		name=$$(basename $$config .toml); \
+		echo "signoff sim $$config psrr offset"; \
+		$(RC_SIM) $$config psrr offset --out build/rc/$$name.psrr_offset > build/rc/$$name.psrr_offset.txt 2>&1 || \
+			{ tail -n 5 build/rc/$$name.psrr_offset.txt >&2; exit 1; }; \
+		echo "signoff sim $$config tran --corner $(RC_CORNERS) --at bits=1"; \
+		$(RC_SIM) $$config tran --corner $(RC_CORNERS) --at bits=1 --out build/rc/$$name.bit > build/rc/$$name.bit.txt 2>&1 || \
+			{ tail -n 5 build/rc/$$name.bit.txt >&2; exit 1; }; \
 	done
-	@echo "signoff sim signoff/studies/rc_signal.toml tran ripple offset psrr"
-	@$(RC_SIM) signoff/studies/rc_signal.toml tran ripple offset psrr > build/rc/signal.txt 2>&1 || \
-		{ tail -n 5 build/rc/signal.txt >&2; exit 1; }
-	@grep -h '^row\|^tran\|^ripple\|^offset\|^psrr' build/rc/*.txt
+	@grep -h '^row\|^tran\|^offset\|^psrr' build/rc/*.txt
 
 # every bench of the demodulator's configuration on the schematic, for the table beside the extracted figures
 schematic-run: venv netlist

@@ -542,10 +542,11 @@ the benches can probe them by name in the extracted netlist.
 ``make ring-check`` proves the comparator's ring closed, contacted and tied to
 vss alone in the whole cell as well. The cell is 226.25 um by 94.12 um,
 21295 um2 (figure ask_demodulator.area_um2 of run "signoff run
-signoff/ask_demodulator.toml, 2026-12-23"), against the specification's limit
-of 40000 um2. The design budget of 20000 um2 is exceeded by 1295 um2, because
-the comparator alone takes 13579 um2 and the NMOS and PMOS rows must lie
-beside it, since C covers it.
+signoff/ask_demodulator.toml on the layout, 2026-12-23"), against the
+specification's limit of 40000 um2. The design budget of 20000 um2 in
+"receivercells architecture" (Design budget) is exceeded by 1295 um2: the
+comparator alone takes 13579 um2, and the two rows and their channel add a
+strip of 226 um by 33 um below it, since C covers the comparator.
 
 Sign-off of the demodulator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -563,24 +564,84 @@ Wire resistance
 
 The whole cell is signed off with parasitics "c", and its signoff/pending row
 ``receivercells:parasitics:ask_demodulator`` stands open with a reason that
-starts with "tool:". signoff's extraction with "rc" keeps every tile of
-every net, the supply meshes included: 41313 resistors in the netlist that
-the benches read, of which Magic's own netlist put 34728 on vss and 9880 on
-vdd. On that netlist one bit of tran took 824 s at tt_0C_2v0 and 800 s at
-ss_85C_2v0, against 2.7 s and 2.5 s with "c" (``make rc``, two runs at a time
-on an eight-core machine in use), about 300 times as long, and one ripple run
-reached 7 us in 499 s. A ripple run takes about two minutes with "c", so the
-twelve ripple runs alone would take days, far beyond the 60 minutes of CI on
-two cores.
+starts with "tool:". signoff's extraction with "rc" keeps every tile of every
+net, the supply meshes included: 41313 resistors in the netlist that the
+benches read, of which Magic's own netlist of the same extraction put about
+34700 on vss and 9900 on vdd. On that netlist one bit of tran took 867 s at
+tt_0C_2v0 and 817 s at ss_85C_2v0, against 3.3 s and 2.9 s with "c" (two runs
+at a time on an eight-core machine in use, run "make rc, 2026-12-23"), about
+270 times as long. On the first whole layout, before it was tuned, one
+ripple run reached 7 us of its 4.39 ms in 499 s on one thread. A ripple run takes about
+100 s with "c", so the twelve ripple runs alone would take days on the "rc"
+netlist, far beyond the 60 minutes of CI on two cores.
 
-``make rc`` stands in. extraction/ask_demodulator_rc.tcl has Magic extract
-the cell with the wire resistance of every net but vdd and vss (4933
-resistors), which carry a few microamperes and are driven by ideal sources
-in every bench, and signoff/studies/rc_signal.toml runs every bench of the
-demodulator on that netlist at every locked corner, through signoff's
-``extracted`` key. It then runs one
-bit of tran on signoff's own "rc" netlist, supplies included, and the same
-bit with "c", at tt_0C_2v0 and at ss_85C_2v0, the corner of the slowest rise.
+``make rc`` stands in, outside CI. signoff/studies/rc.toml takes the same
+layout with parasitics "rc", and the target runs on it the psrr bench at every
+locked corner, the offset bench over the 40 samples of each of its two
+corners, and one bit of tran at tt_0C_2v0 and at ss_85C_2v0, the corner of
+the slowest rise, and then the same on the "c" netlist of the sign-off. In
+run "make rc, 2026-12-23" the wire resistance moved no figure by more than
+0.3 dB, 0.001 mV of offset sigma or 0.5 us:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Parasitics "c"
+     - Parasitics "rc"
+     - At
+   * - psrr_27k, worst
+     - 69.93 dB
+     - 70.05 dB
+     - ss_85C_2v0
+   * - psrr_27k, best
+     - 76.83 dB
+     - 77.08 dB
+     - ff_0C_2v8
+   * - psrr_1meg, worst (stretch)
+     - 18.39 dB
+     - 18.33 dB
+     - ss_85C_2v0
+   * - offset_sigma, 40 samples
+     - 1.462 mV
+     - 1.462 mV
+     - tt_85C_2v8
+   * - offset_sigma, 40 samples
+     - 1.371 mV
+     - 1.371 mV
+     - tt_0C_2v0
+   * - hold_us of one bit
+     - 1443.5 us
+     - 1444.0 us
+     - tt_0C_2v0
+   * - rise_latency_us
+     - 20.18 us
+     - 19.76 us
+     - tt_0C_2v0
+   * - hold_us of one bit
+     - 1407.8 us
+     - 1407.7 us
+     - ss_85C_2v0
+   * - rise_latency_us
+     - 55.75 us
+     - 55.84 us
+     - ss_85C_2v0
+   * - supply_current_ua of one bit
+     - 2.973 uA and 2.411 uA
+     - 2.972 uA and 2.411 uA
+     - tt_0C_2v0 and ss_85C_2v0
+
+The rows of the 0 bit (the fall of the hold node through I1) and of the ripple
+were not run on the "rc" netlist. One psrr run took 24 s to 35 s and one
+offset sample 2.3 s to 9.6 s there, against about a second with "c".
+
+A netlist of Magic's own, with the resistance of every net but vdd and vss
+(4933 resistors), was tried first as a lighter stand-in and dropped: Magic's
+resistance extraction turned the coupling capacitors of each net that it
+split into capacitors to ground, so that the 28 fF from d1 to vdd, among
+others, went to vss, and psrr_27k read 77.8 dB at ss_85C_2v0 against 69.9 dB
+with "c" and 70.1 dB on signoff's "rc", which keeps the couplings.
 
 Testbenches
 -----------
@@ -727,9 +788,8 @@ Wire resistance under Demodulator layout), and runs every bench on that netlist 
 corner, and the offset bench over 40 mismatch samples at each of its two
 corners. The tables are written by ``make figures`` from the values of run
 "signoff run signoff/ask_demodulator.toml on the layout, 2026-12-23". The last of them sets each row's worst figure beside its worst on the
-schematic, from run "signoff sim signoff/ask_demodulator.toml tran ripple
-offset psrr comparator_offset comparator_psrr --schematic, 2026-12-23", which
-``make schematic-run`` repeats. The comparator's rows are on the comparator's
+schematic, from run "make schematic-run, 2026-12-23", which runs every bench
+of the configuration on the schematic. The comparator's rows are on the comparator's
 own extraction with wire resistance (see Sign-off of the comparator).
 
 .. include:: generated/corners.inc
@@ -751,19 +811,22 @@ supply gain 8.9 dB (5.1 dB), 6.0 dB less than on the schematic and near the
 70.8 dB of the comparator's own layout at that corner. The stretch row
 detect_latency is 2.3 us slower there (55.754 us against 53.502 us).
 
-In the same run one tran run took 8.5 s to 14.7 s, one ripple run 111 s to
-123 s, one psrr run 1.1 s to 1.6 s and one offset sample 0.3 s to 0.6 s on
-the extracted netlist, with eight runs at a time on eight cores (from the
-times of each run's files). Row 14 of the design review holds these times
-against the budget of the plan and against CI on two cores.
+In CI pinned to two cores one tran run took 6.8 s to 19.8 s and one ripple
+run 88.0 s to 97.5 s on the extracted netlist, against 2.2 s and 15.8 s on
+the schematic; the design review (row 14 and CI time after extraction) gives
+every bench's time and the stages of CI.
 
 The stretch row detect_latency is judged with the carrier starting at phase
 0. The carrier's phase at the first bit edge moves the first comparison
 window by up to a cycle (37.0 us), so ``make crossings`` runs eight phases
-at the slow corners as well. In run "make crossings, 2026-12-23" the worst
-rise latency was 78.43 us at ss_85C_2v0 with the carrier starting at phase
-1.5708 (a quarter cycle), 69.67 us inside the row's 148.1 us, against
-53.50 us there at phase 0.
+at the slow corners as well, on the extracted netlist. In run "make
+crossings, 2026-12-23" the worst rise latency was 81.42 us at ss_85C_2v0 with
+the carrier starting at phase 1.5708 (a quarter cycle), 66.68 us inside the
+row's 148.1 us, against 55.754 us there at phase 0 and 78.43 us on the
+schematic. The rise latency moves in steps of about a carrier cycle, as the
+hold node needs one cycle more or less to reach the upper threshold of
+inverter A: at sf_0C_2v0 phase 0 gave 55.73 us on the extracted netlist
+against 19.80 us on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -774,35 +837,36 @@ rise latency was 78.43 us at ss_85C_2v0 with the carrier starting at phase
      - Greatest rise (us)
      - At phase
    * - ss_0C_2v0
-     - 47.39
-     - 73.63
-     - 2.35619
+     - 51.91
+     - 81.24
+     - 1.5708
    * - ss_85C_2v0
-     - 49.23
-     - 78.43
+     - 51.95
+     - 81.42
      - 1.5708
    * - ss_0C_2v8
-     - 14.65
-     - 44.27
+     - 15.75
+     - 45.82
      - 1.5708
    * - sf_0C_2v0
-     - 19.80
-     - 69.50
-     - 3.14159
+     - 51.85
+     - 80.70
+     - 1.5708
    * - ff_0C_2v0
-     - 13.38
-     - 41.49
+     - 14.60
+     - 43.42
      - 1.5708
    * - ff_85C_2v0
-     - 13.89
-     - 42.06
+     - 14.57
+     - 44.29
      - 1.5708
 
-The stretch row psrr_1meg is missed at every corner (21.6 dB to 32.6 dB
-against 40 dB). Above its second pole the comparator's differential gain falls
-by about 30 dB a decade, to 35 dB to 43 dB at 1 MHz, while the gain from vdd
-rises to 10 dB to 13 dB. Meeting the row would take about 18 dB more
-differential gain at 1 MHz. The ripple rows, which put that ripple on the whole
+The stretch row psrr_1meg is missed at every corner (18.4 dB to 28.5 dB
+after extraction, 21.6 dB to 32.6 dB on the schematic, against 40 dB). Above
+its second pole the comparator's differential gain falls by about 30 dB a
+decade, to 28.6 dB to 34.8 dB at 1 MHz after extraction (35 dB to 43 dB on
+the schematic), while the gain from vdd is 6.3 dB to 10.2 dB (10 dB to 13 dB).
+Meeting the row would take about 22 dB more differential gain at 1 MHz. The ripple rows, which put that ripple on the whole
 cell, are met all the same, because switch M, the hold capacitor and the
 hysteresis of inverter A filter what the comparator passes on.
 
@@ -901,12 +965,13 @@ Offset margin
 ~~~~~~~~~~~~~
 
 An offset acts as a shift of vthr. ``make offset-margin`` runs the tran and
-ripple benches at the six locked corners with 2.0 V at vthr of 15 mV less and
-plus three sigma of the last ``make mc``, and at the corners that switch M is
-sized for (sf and ss, 0 C and 85 C, 2.0 V, 120 nA, high res and cap) at plus
-three sigma. In run "make offset-margin, 2026-12-23", with sigma 1.428 mV
-(vthr 10.72 mV and 19.28 mV), every one of the 32 runs held bit_hold, with
-no bit error and no extra transition.
+ripple benches on the extracted netlist at the six locked corners with 2.0 V
+at vthr of 15 mV less and plus three sigma of the last ``make mc``, and at
+the corners that switch M is sized for (sf and ss, 0 C and 85 C, 2.0 V,
+120 nA, high res and cap) at plus three sigma. In run "make offset-margin,
+2026-12-23", with sigma 1.428 mV (vthr 10.72 mV and 19.28 mV), every one of
+the 32 runs held bit_hold, with no bit error and no extra or missing
+transition.
 
 .. list-table::
    :header-rows: 1
@@ -918,31 +983,33 @@ no bit error and no extra transition.
      - At
    * - hold_us, tran and ripple
      - at least 1000 us
-     - 1263.0 us
+     - 1256.1 us
      - ss_0C_2v0, vthr 10.72 mV
    * - bit_errors, ripple
      - at most 0
      - 0
      - every run
-   * - extra_transitions, tran and ripple
+   * - extra_transitions, missing_transitions, tran and ripple
      - at most 0
      - 0
      - every run
    * - comparator low time a cycle, at the corners of M
      - hand window 10.29 us, less 1.5 us of recovery
-     - 9.92 us least, 10.66 us greatest mean
+     - 10.30 us least, 10.88 us greatest mean
      - ss_0C_2v0_high120, sf_85C_2v0_high120
 
 At the corners of M the comparator is low for about the whole hand window,
 so the recovery of 1.5 us that the charge budget takes off each window is not
-lost on average, and the first 1 is held for 1408.7 us at least. The 0 bit is
-the shortest everywhere, and the offset moves its hold by less than 4 us. The
-time to a valid 1 is set beside a hand count of the comparison windows that
-it takes to charge C to the upper threshold, with the simulated low time and
-the current of M from the tables. The count must lie within 0.85 to 1.65
-times the simulated time, and gave 0.93 to 1.52 (the count is a window late
-at 85 C, where the node crosses just after the hand window closes). The
-2.8 V corners and the corners of M at minus three sigma were not run.
+lost on average, and the first 1 is held for 1407.7 us at least. The 0 bit is
+the shortest everywhere (1333.3 us at least at the corners of M), and the
+offset moves its hold by 1.8 us to 4.3 us. The time to a valid 1 is set
+beside a hand count of the comparison windows that it takes to charge C to
+the upper threshold, with the simulated low time and the current of M from
+the tables. The count must lie within 0.85 to 1.65 times the simulated time,
+and gave 0.91 to 1.49 (the count is a window late at 85 C, where the node
+crosses just after the hand window closes). The 2.8 V corners and the
+corners of M at minus three sigma were not run. On the schematic the same
+study gave 1263.0 us at worst and a least low time of 9.92 us.
 
 I1 mismatch
 ~~~~~~~~~~~
@@ -964,11 +1031,12 @@ Pseudo-random pattern
 11111110000001000001100001010001, with a run of seven 1s and isolated bits)
 from benches/prbs.sp, which the study generates. It runs the tran bench at the
 twelve locked corners first and takes the two of least hold, ss_0C_2v8 and
-ss_85C_2v8, with the four tt corners. In run "make prbs, 2026-12-23" the
-shortest hold was 1146.69 us (ss_0C_2v8, a 0 after an isolated 1), with no
-extra transition. The longest fall of each run lay within -0.6 to +1.8
-percent of the hand fall of the sizing with a typical I1, against a band of
-15 percent. The shortest hold of the pattern lay within 4.0 us of the tran
+ss_85C_2v8, with the four tt corners, all on the extracted netlist. In run
+"make prbs, 2026-12-23" the shortest hold was 1138.53 us (ss_0C_2v8, bit 15,
+a 0 after an isolated 1), with no extra or missing transition, against
+1146.69 us on the schematic. The longest fall of each run lay within +1.9 to
++4.5 percent of the hand fall of the sizing with a typical I1, against a band
+of 15 percent. The shortest hold of the pattern lay within 4.1 us of the tran
 bench's at every corner, against a band of one carrier period (37.0 us),
 which holds the generated deck and the pattern to the tran bench.
 
@@ -982,14 +1050,15 @@ with low passives and 120 nA, ff with high passives and 80 nA (both at 0 C and
 ss_85C_2v0, ss_0C_2v8 and sf_0C_2v0 with the carrier starting at eight phases
 of one cycle. sf_0C_2v0 is the slow nfet with the passives and the reference
 current of the locked ss corners (high, 80 nA). The figures are read from each
-run's own folder at full precision. In run "make crossings, 2026-12-23" every
-gating figure held at all 58 crossings. The shortest hold was 1146.0 us
-(ss_0C_2v8 at phase 4.71239, 1145.8 us on the ripple bench), the largest
-supply current 3.889 uA (ss 85 C 2.8 V with low passives and 120 nA), and no
-run gave a bit error, an extra transition or a missing one. The shortest hold
-lies 0.57 percent under the bit less the hand fall at its crossing (1152.6 us,
-band 5 percent), and the largest current 4.9 percent under the hand sum of the
-branches (4.091 uA, band 10 percent).
+run's own folder at full precision. The study runs the extracted netlist,
+as the sign-off does. In run "make crossings, 2026-12-23" every gating figure
+held at all 58 crossings. The shortest hold was 1136.84 us (ss_0C_2v8 at
+phase 4.71239, 1137.55 us on the ripple bench; 1146.0 us on the schematic),
+the largest supply current 3.894 uA (ss 85 C 2.8 V with low passives and
+120 nA), and no run gave a bit error, an extra transition or a missing one.
+The shortest hold lies 1.36 percent under the bit less the hand fall at its
+crossing (1152.6 us, band 5 percent), and the largest current 4.8 percent
+under the hand sum of the branches (4.091 uA, band 10 percent).
 
 Weak discharge mirror
 ~~~~~~~~~~~~~~~~~~~~~

@@ -51,11 +51,11 @@ Faults
        (::test_charge_hysteresis_and_headroom_at_every_corner) and just past
        its limit (::test_charge_just_past). The tran bench met bit_hold on the
        schematic at every locked corner, 1150.4 us at worst, in run "signoff
-       run signoff/ask_demodulator.toml, 2026-12-23", and at every crossing in
-       run "make crossings, 2026-12-23". The ripple bench (benches/ripple.sp)
-       met ripple_bit_errors on the schematic at every locked corner in run
-       "signoff run signoff/ask_demodulator.toml, 2026-12-23" and at every
-       crossing in run "make crossings, 2026-12-23". On the netlist
+       run signoff/ask_demodulator.toml, 2026-12-23". The ripple bench
+       (benches/ripple.sp) met ripple_bit_errors on the schematic at every
+       locked corner in the same run. Both benches met both rows on the
+       extracted netlist at every one of the 58 crossings in run "make
+       crossings, 2026-12-23". On the netlist
        extracted from the whole layout both rows were met at every locked
        corner, bit_hold with 1142.6 us at worst (ss_0C_2v8), in run
        "signoff run
@@ -79,13 +79,11 @@ Faults
        every locked corner and crossing and just past each limit). The hand
        thresholds are held to a slow ramp of inverter A in ngspice by
        tests/test_sizing_simulation.py::test_schmitt_thresholds_match_a_slow_ramp.
-       The crossings at the ff 2.0 V corners with the carrier starting at
-       eight phases gave no extra transition in run "make crossings,
-       2026-12-23". The ripple bench gave no extra transition on the
-       schematic at any locked corner in run "signoff run
-       signoff/ask_demodulator.toml, 2026-12-23", nor at any of the 26
-       crossings, the eight phases at ff 2.0 V included, in run "make
-       crossings, 2026-12-23". On the netlist extracted from the whole
+       The ripple bench gave no extra transition on the schematic at any
+       locked corner in run "signoff run signoff/ask_demodulator.toml,
+       2026-12-23", nor on the extracted netlist at any of the 58 crossings,
+       the eight phases at ff 2.0 V included, in run "make crossings,
+       2026-12-23". On the netlist extracted from the whole
        layout the row was met at every locked corner in run
        "signoff run
        signoff/ask_demodulator.toml on the layout, 2026-12-23".
@@ -134,7 +132,8 @@ Faults
        held to a common-mode sweep in ngspice by
        tests/test_sizing_simulation.py::test_headroom_matches_a_common_mode_sweep.
        The crossings sf_0C_2v0 and fs_0C_2v0 with 120 nA and high cap held
-       1335.4 us and 1340.7 us in run "make crossings, 2026-12-23".
+       1331.3 us and 1336.0 us on the extracted netlist in run "make
+       crossings, 2026-12-23".
    * - 5
      - An interdigitated pair of single fingers (ABBA in one row with shared
        sources) gives device A two drain strips and device B one, a drain
@@ -165,16 +164,18 @@ Faults
        ``make offset-margin`` runs tran and ripple at 15 mV plus and minus
        three measured sigma at the 2.0 V corners, with the result in the
        datasheet.
-     - Covered on the schematic. The offset bench (benches/offset.sp) gave a
-       sigma of 1.505 mV at worst over the 40 samples of the sign-off in run
-       "signoff run signoff/ask_demodulator.toml, 2026-12-23", and 1.428 mV
-       over 200 samples in run "make mc RUNS=200 SEED=1, 2026-12-23". vthr is
-       a parameter of the tran and ripple benches, and ``make
-       offset-margin`` ran both at the six locked 2.0 V corners at vthr of
-       10.72 mV and 19.28 mV (15 mV less and plus three measured sigma) in
-       run "make offset-margin, 2026-12-23". Every bit was held for
-       1263.0 us at least, with no bit error and no extra transition
-       (doc/reports/offset_margin.rst).
+     - Covered. The offset bench (benches/offset.sp) gave a sigma of
+       1.505 mV at worst over the 40 samples of the sign-off on the schematic
+       in run "signoff run signoff/ask_demodulator.toml, 2026-12-23", 1.462 mV
+       on the netlist extracted from the whole layout in run "signoff run
+       signoff/ask_demodulator.toml on the layout, 2026-12-23", and 1.428 mV
+       over 200 samples on the schematic in run "make mc RUNS=200 SEED=1,
+       2026-12-23". vthr is a parameter of the tran and ripple benches, and
+       ``make offset-margin`` ran both on the extracted netlist at the six
+       locked 2.0 V corners at vthr of 10.72 mV and 19.28 mV (15 mV less and
+       plus three measured sigma) in run "make offset-margin, 2026-12-23".
+       Every bit was held for 1256.1 us at least, with no bit error and no
+       extra or missing transition (doc/reports/offset_margin.rst).
    * - 7
      - Two locked primitive rows could not fail. A mirror ratio measured at
        equal drain voltages is exact, and the MiM value was compared with the
@@ -243,12 +244,12 @@ Faults
        (tests/test_tran_bench.py::test_comparator_low_time_lies_inside_the_hand_window).
        ``make offset-margin`` ran tran and ripple at sf and ss, 0 C and 85 C,
        2.0 V, 120 nA and high res and cap at vthr of 19.28 mV (plus three
-       sigma of 1.428 mV) in run "make offset-margin, 2026-12-23". The
-       comparator was low for 9.92 us to 10.66 us a carrier cycle against a
-       hand window of 10.29 us (10.36 us to 10.66 us on average at the four
-       corners), so at most 0.37 us of the window was lost in a cycle, and
-       the first 1 was held for 1408.7 us at least, with the 0 bit the
-       shortest (1337.9 us). The failing case below assumed an offset of
+       sigma of 1.428 mV) on the extracted netlist in run "make
+       offset-margin, 2026-12-23". The comparator was low for 10.30 us to
+       10.88 us a carrier cycle against a hand window of 10.29 us (10.62 us
+       to 10.88 us on average at the four corners), so no part of the window
+       was lost in a cycle, and the first 1 was held for 1407.7 us at least,
+       with the 0 bit the shortest (1333.3 us). The failing case below assumed an offset of
        7.5 mV, 1.75 times the measured three sigma of 4.28 mV, and a recovery
        of 1.5 us that the simulation does not show.
    * - 11
@@ -331,6 +332,32 @@ Faults
        at most, at ff_0C_2v0) in run "signoff run
        signoff/ask_demodulator.toml on the layout, 2026-12-23".
 
+   * - 14
+     - The tran and ripple budgets imply different slowdowns after
+       extraction (5 to 7.5 times for tran, 3.75 for ripple, against 4 s to
+       6 s and 20 s on the schematic). If tran really takes its 30 s, the
+       extracted ripple takes 120 s to 420 s and passes its cap of about
+       150 s at every corner. The serial 15 minutes of DRC, LVS, extraction,
+       build and pytest also make the two-core total about 35 minutes, not 30.
+     - degrades a margin (ripple rows time out)
+     - Both benches' caps and the CI table are set again from timed
+       extracted tran and ripple runs on the first whole layout, with the
+       serial part counted in full.
+     - Covered. On the first whole layout, before it was tuned, signoff's
+       "rc" netlist (41313 resistors, most of them on the supply meshes)
+       took about 8 minutes for 1.53 ms of the 4.39 ms of one tran run at
+       tt_0C_2v0 and 499 s for 7 us of one ripple run (``signoff sim``, one
+       thread, 2026-12-23), so the whole cell is signed off with "c" and
+       the pending row ``receivercells:parasitics:ask_demodulator`` stands
+       open with ``make rc`` in its place (see Wire resistance in the
+       demodulator's reference). With "c" the runs were timed in CI on a
+       clean clone of commit 822edfe with an empty HOME, pinned to two cores
+       with taskset (2026-12-23): one tran run took 6.8 s to 19.8 s and one
+       ripple run 88.0 s to 97.5 s, 4 to 5 times the schematic's, and
+       ``minutes`` is set to about twice the longest (tran 0.7, ripple 3.5).
+       The whole .ci/run took 1232 s, 20.5 minutes, with the serial part
+       counted in full (table below).
+
 Hand figures of rows 10 and 11
 ------------------------------
 
@@ -376,6 +403,79 @@ of 4.2 um by 4 um has a threshold mismatch of 2.4 mV sigma, about 5 percent of
 I1 at a gm/ID near 20. A part 2 sigma low falls in about 486 us and holds the
 0 for about 978 us. The mismatch coefficient of 10 mV um behind the 2.4 mV is
 an assumption of the second pass, not a figure of this kit.
+
+CI time after extraction
+------------------------
+
+The table below is the plan's CI table set again from the run that covers
+row 14: .ci/run on a clean clone of commit 822edfe with an empty HOME, pinned
+to two cores with taskset, on 2026-12-23. signoff ran two simulations at a
+time, one on each core, so each run's time is that of one thread, read from
+the times of its files. The stage times are wall times on the two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 25 25
+
+   * - Runs, extracted with parasitics "c" unless named
+     - Count
+     - Each, one thread
+     - Sum, one thread
+   * - tran
+     - 12
+     - 6.8 s to 19.8 s
+     - 112 s
+   * - ripple
+     - 12
+     - 88.0 s to 97.5 s
+     - 1111 s
+   * - weak_discharge_mirror fault, tran again
+     - 12
+     - 14.2 s to 17.6 s
+     - 181 s
+   * - psrr
+     - 12
+     - 0.3 s to 0.9 s
+     - 5 s
+   * - offset, 40 samples at two corners
+     - 80
+     - 0.3 s to 0.6 s
+     - 36 s
+   * - comparator_psrr, comparator extracted with "rc"
+     - 12
+     - 1.9 s to 12.0 s
+     - 101 s
+   * - comparator_offset, 40 samples at two corners, with "rc"
+     - 80
+     - 1.6 s to 5.4 s
+     - 289 s
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Stage, on two cores
+     - Wall time
+   * - virtual environment, build of every layout and netlist
+     - 14 s
+   * - gm/ID tables
+     - 56 s
+   * - pytest
+     - 135 s
+   * - ring check
+     - 3 s
+   * - both sign-offs: the primitives (drc 11 s, lvs 21 s, pex 30 s, spec
+       36 s, faults 52 s) and the demodulator (drc 9 s, lvs 2 s, pex 18 s,
+       spec 840 s, faults 95 s), some checks side by side
+     - 1024 s
+   * - all of .ci/run
+     - 1232 s
+
+The plan's estimate was 56 single-thread minutes, about 30 minutes on two
+cores, and row 14 put the serial part at about 15 minutes. The run took
+20.5 minutes: the simulations of the demodulator are 1835 single-thread
+seconds, about 15 minutes on two cores, and everything else about 5
+minutes.
 
 Repairs of the primitives
 -------------------------
@@ -509,9 +609,9 @@ signoff/ask_demodulator.toml, 2026-12-23" and "make crossings, 2026-12-23".
        the ff 2.0 V corners.
      - ``make crossings`` also runs eight phases at ss_0C_2v0, ss_85C_2v0,
        ss_0C_2v8 and sf_0C_2v0.
-     - run "make crossings, 2026-12-23": the worst rise latency was
-       78.43 us at ss_85C_2v0, phase 1.5708, against 148.1 us for
-       detect_latency
+     - run "make crossings, 2026-12-23", on the extracted netlist: the
+       worst rise latency was 81.42 us at ss_85C_2v0, phase 1.5708, against
+       148.1 us for detect_latency
    * - D6
      - grid_shape stopped at two rows, so 100 pF came out as 2 by 28 units
        (864 um by 64 um). The error for a value under the smallest unit

@@ -7,8 +7,8 @@ from tests.benches import ROOT
 # schematic, and in run "signoff run signoff/ask_demodulator.toml on the layout, 2026-12-23"
 CASE = ROOT / "tests/fixtures/signoff_values.csv"
 LAYOUT_CASE = ROOT / "tests/fixtures/signoff_values_layout.csv"
-# values.csv as signoff sim left it in run "signoff sim signoff/ask_demodulator.toml tran ripple offset
-# psrr comparator_offset comparator_psrr --schematic, 2026-12-23" (make schematic-run)
+# values.csv as signoff sim left it in run "make schematic-run, 2026-12-23", every bench of the
+# demodulator's configuration on the schematic
 SCHEMATIC_CASE = ROOT / "tests/fixtures/signoff_values_schematic.csv"
 CONFIG = ROOT / figures.CONFIG
 
