@@ -101,8 +101,9 @@ Faults
        one thread, one tran run took 2.2 s (ss_0C_2v8), one ripple run
        15.8 s (ss_0C_2v0), one offset run 1.7 s and one psrr run 0.9 s
        (tt_85C_2v8, each with signoff's own time), against shares of 30 s,
-       75 s, 5 s and 10 s after extraction. Each bench's ``minutes`` is about
-       twice its share (tran 1, ripple 2.5, offset 0.2 and psrr 0.35). On a clean
+       75 s, 5 s and 10 s after extraction. Each bench's ``minutes`` was then
+       about twice its share (tran 1, ripple 2.5, offset 0.2 and psrr 0.35),
+       and row 14 sets them again from the extracted runs. On a clean
        clone of commit 4e744f1 with an empty HOME, pinned to two cores with
        taskset (2026-12-23), .ci/run took 413 s: venv 10 s, build 1 s,
        gm/ID tables 60 s, pytest 93 s, ring check 0 s and the sign-off of
@@ -354,7 +355,9 @@ Faults
        clean clone of commit 822edfe with an empty HOME, pinned to two cores
        with taskset (2026-12-23): one tran run took 6.8 s to 19.8 s and one
        ripple run 88.0 s to 97.5 s, 4 to 5 times the schematic's, and
-       ``minutes`` is set to about twice the longest (tran 0.7, ripple 3.5).
+       ``minutes`` is set to about twice the longest (tran 0.7, ripple 3.5,
+       and comparator_psrr 0.5 after a run of 14.5 s in the CI run of commit
+       834c529).
        The whole .ci/run took 1232 s, 20.5 minutes, with the serial part
        counted in full (table below).
 

@@ -799,13 +799,17 @@ around every gate of a cell, tied by metal and cuts alone to its supply port
 and to no other port. The cell can be a ring cell or a cell that holds other
 devices with their own body taps, such as the comparator.
 
-``make ring-check`` builds the layouts and runs the check twice, on every ring
-cell (build/gds/ring_*.gds) and on the comparator with ``--kind ptap --supply
-vss``. The comparator is checked even when a ring cell fails, and the target
-fails when either run does. ``make ring-check-built`` runs both on the layouts
-already built, and ``make test`` runs it as its ring-check stage in CI, on the
-nine ring cells and the comparator. The check can also be run as ``python -m
-receivercells.checks.guard_ring [--supply PORT] [--kind KIND] GDS ...``.
+``make ring-check`` builds the layouts and runs the check three times: on
+every ring cell (build/gds/ring_*.gds), on the comparator with ``--kind ptap
+--supply vss``, and on the whole demodulator with the same options and
+``--within build/gds/comparator.gds``, which judges only the gates that reach
+into the comparator's box, because the demodulator's other devices have body
+strips of their own and no ring. Each run goes ahead even when an earlier one
+fails, and the target fails when any run does. ``make ring-check-built`` runs
+all three on the layouts already built, and ``make test`` runs it as its
+ring-check stage in CI. The check can also be run as ``python -m
+receivercells.checks.guard_ring [--supply PORT] [--kind KIND] [--within
+FILE.gds] GDS ...``.
 
 For each GDS file the check reads the one top cell, flattens it and takes the
 gates as poly over diff. The cell passes when a tap loop encloses every gate
@@ -877,14 +881,18 @@ The check prints one line a file.
      - the check could not finish
 
 The comparator passes with ``PASS comparator: closed ptap ring of tap, licon,
-li1, mcon and met1 around 138 gates, tied to vss``. The exit status is 0 when
+li1, mcon and met1 around 138 gates, tied to vss``, and the demodulator with
+``PASS ask_demodulator: closed ptap ring of tap, licon, li1, mcon and met1
+around 138 gates inside the box of comparator, tied to vss``. The exit status is 0 when
 every file passes, 1 when any fails and 2 for a usage error. When no ring
 layout has been built, the file pattern reaches the check unexpanded and fails
 as not found. The planted fault cut_ring_segment
 (tests/faults/cut_ring_segment.patch) drops the left side of every ring loop,
 and ``make ring-check-built`` fails on it with ``no closed tap loop encloses
 the 18 gates`` for ring_ptap_small, the like for every ring cell and ``no
-closed tap loop encloses the 138 gates`` for the comparator.
+closed tap loop encloses the 138 gates`` for the comparator. The comparator's
+own fault cut_comparator_ring fails both the comparator's run and the
+demodulator's.
 
 Library cells
 -------------
