@@ -133,12 +133,13 @@ COUNTED = (("tran", "extra_transitions"), ("tran", "missing_transitions"), ("rip
            ("ripple", "extra_transitions"), ("ripple", "missing_transitions"))
 
 
-def record_commands(monkeypatch, module):
-    """Stand in for module.subprocess.run with a call that succeeds; the commands it was given."""
+def record_commands(monkeypatch, module, stdout=""):
+    """Stand in for module.subprocess.run with a call that succeeds and prints stdout; the
+    commands it was given."""
     commands = []
 
     def run(command, **_):
         commands.append(command)
-        return subprocess.CompletedProcess(command, 0, "", "")
+        return subprocess.CompletedProcess(command, 0, stdout, "")
     monkeypatch.setattr(module.subprocess, "run", run)
     return commands

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from receivercells.studies import runs
-from tests.benches import ROOT
+from tests.benches import ROOT, record_commands
 
 CORNERS = ["tt_0C_2v0", "tt_0C_2v8", "ss_0C_2v0"]
 
@@ -95,13 +95,7 @@ def test_command_line_of_the_schematic():
 
 @pytest.fixture
 def signoff_sim(monkeypatch):
-    commands = []
-
-    def run(command, **options):
-        commands.append(command)
-        return subprocess.CompletedProcess(command, 0, "tran tt_0C_2v0: hold_us=1300\n", "")
-    monkeypatch.setattr(runs.subprocess, "run", run)
-    return commands
+    return record_commands(monkeypatch, runs, stdout="tran tt_0C_2v0: hold_us=1300\n")
 
 
 @pytest.mark.parametrize("schematic", [False, True])

@@ -58,30 +58,38 @@ MET3_WIDTH = 400         # over a via2 (m3.4) and a via3 (via3.5)
 MET4_WIDTH = 600
 
 
+def square(drawing, layer, x, y, side):
+    half = side // 2
+    drawing.rect(layer, x - half, y - half, x + half, y + half)
+
+
+def wire_y(drawing, layer, width, x, y0, y1):
+    """A wire along y from y0 to y1, reaching half its width past each end."""
+    low, high = sorted((y0, y1))
+    half = width // 2
+    drawing.rect(layer, x - half, low - half, x + half, high + half)
+
+
+def met3_along_y(drawing, x, y0, y1):
+    wire_y(drawing, layers.MET3, MET3_WIDTH, x, y0, y1)
+
+
+def met4_along_y(drawing, x, y0, y1):
+    wire_y(drawing, layers.MET4, MET4_WIDTH, x, y0, y1)
+
+
 def via2(drawing, x, y):
     """A via2 with its met2 and met3 pads."""
-    drawing.rect(layers.MET2, x - MET2_PAD // 2, y - MET2_PAD // 2, x + MET2_PAD // 2, y + MET2_PAD // 2)
-    drawing.rect(layers.VIA2, x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+    square(drawing, layers.MET2, x, y, MET2_PAD)
+    square(drawing, layers.VIA2, x, y, VIA2)
     met3_along_y(drawing, x, y, y)
 
 
 def via3(drawing, x, y):
     """A via3 with its met3 and met4 pads."""
     met3_along_y(drawing, x, y, y)
-    drawing.rect(layers.VIA3, x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)
+    square(drawing, layers.VIA3, x, y, VIA3)
     met4_along_y(drawing, x, y, y)
-
-
-def met3_along_y(drawing, x, y0, y1):
-    low, high = sorted((y0, y1))
-    half = MET3_WIDTH // 2
-    drawing.rect(layers.MET3, x - half, low - half, x + half, high + half)
-
-
-def met4_along_y(drawing, x, y0, y1):
-    low, high = sorted((y0, y1))
-    half = MET4_WIDTH // 2
-    drawing.rect(layers.MET4, x - half, low - half, x + half, high + half)
 
 
 def fingers(device, key):

@@ -4,7 +4,6 @@ import argparse
 import datetime
 import math
 import re
-import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -233,7 +232,6 @@ def simulate(groups, out, cores=None, schematic=False):
              "ripple": ("hold_us", "bit_errors", "extra_transitions", "missing_transitions")}
     for group in groups:
         folder = out / group.name
-        shutil.rmtree(folder, ignore_errors=True)
         runs.simulate(CONFIG, BENCHES, folder, corners=group.corners, at={SWEPT: group.vthrs}, cores=cores,
                       schematic=schematic)
         for bench in BENCHES:
