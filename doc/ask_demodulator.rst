@@ -31,7 +31,9 @@ Ports
      - ground and substrate
    * - ask
      - input
-     - ASK signal, 30 mVp at least around vdd/2, 27 kHz carrier
+     - ASK signal, 30 mVp at least around vdd/2, 27 kHz carrier switched on
+       and off within 1 us at each bit edge. Time that the carrier stays
+       above ref after a bit edge comes off the hold of the 0 bit.
    * - ref
      - input
      - reference level, vdd/2 + 15 mV in every testbench
