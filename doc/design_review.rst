@@ -553,10 +553,9 @@ Repairs of the demodulator's benches
 The schematic release of the demodulator was tried with new patterns,
 amplitudes, carrier phases and supply ramps, and with mutants of its
 measurement scripts. The circuit held every row. The faults below were in the
-benches, in a planted fault's patch, in one generator and in the Ports table of
-the demodulator's reference. Each was mended where it arose, and no limit was
-changed. The runs named are "signoff run signoff/ask_demodulator.toml,
-2026-12-23" and "make crossings, 2026-12-23".
+benches, in a planted fault's patch and in one generator. Each was mended
+where it arose, and no limit was changed. The runs named are "signoff run
+signoff/ask_demodulator.toml, 2026-12-23" and "make crossings, 2026-12-23".
 
 .. list-table::
    :header-rows: 1
@@ -635,8 +634,8 @@ changed. The runs named are "signoff run signoff/ask_demodulator.toml,
      - This section.
      - each row above names its test or run
    * - D8
-     - Every hold figure comes from a carrier gated within 1 us at each bit
-       edge, and the Ports table did not say so.
+     - The benches drive only a carrier gated within 1 us at each bit edge;
+       every hold figure assumes it, and the Ports table did not say so.
      - The ask row states the condition.
-     - the ask row of the Ports table
+     - the Ports table's ask row
 
